@@ -1,0 +1,25 @@
+bursthold dynamic: 128 held samples of bin 61 at 40 MS/s, full scale
+.include ../spice/bursthold.spice
+.include macro_fixture.inc
+
+* 40 MHz clock, high is track
+vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
+
+* 19.0625 MHz, 0.8 Vpp differential around 0.2 V
+vsource_p source_p 0 sin(0.2 0.2 19.0625meg 0 0 0)
+vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
+
+.tran 20p 3.96u
+.meas tran supply_current avg i(vdd) from=0.7749u to=3.9499u
+.meas tran power_mw param='-supply_current*vdd*1e3'
+.meas tran ready_ns when v(ready)={vdd/2} rise=1
+.meas tran source_vsd_mv min par('(v(vdd)-max(v(out_p),v(out_n)))*1e3') from=0.7749u to=3.9499u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt v(out_p)-v(out_n)
+.endc
+.end

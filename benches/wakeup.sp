@@ -1,0 +1,20 @@
+bursthold wakeup: from enable, 0.3 V differential DC input
+.include ../spice/bursthold.spice
+.include macro_fixture.inc
+
+vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
+
+vsource_p source_p 0 0.35
+vsource_n source_n 0 0.05
+
+.tran 20p 1.51u
+.meas tran ready_ns when v(ready)={vdd/2} rise=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt v(out_p)-v(out_n)
+.endc
+.end
