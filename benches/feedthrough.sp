@@ -32,5 +32,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata ft.txt v(out_p)-v(out_n)
+quit
 .endc
 .end

@@ -66,5 +66,6 @@ echo droop_mv = $&droop_mv
 * pairs of differential input and hold step, in volts
 setscale inputs
 wrdata steps.txt steps
+quit
 .endc
 .end

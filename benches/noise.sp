@@ -70,5 +70,6 @@ let track_uvrms = $track_uvrms
 let gain = $gain
 let noise_uvrms = sqrt(track_uvrms^2 * gain^2 + hold_uvrms^2)
 print track_uvrms gain hold_uvrms noise_uvrms
+quit
 .endc
 .end

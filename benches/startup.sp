@@ -39,5 +39,6 @@ let ibias_ua = final_bias * 1e6
 let vsg_mv = (vout_top - 0.4) * 1e3
 let headroom_mv = (v(vdd)[0] - vout_top) * 1e3
 print start_ns ifollower_ua ibias_ua vsg_mv headroom_mv
+quit
 .endc
 .end

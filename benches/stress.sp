@@ -17,5 +17,6 @@ vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 set filetype=binary
 run
 write stress.raw
+quit
 .endc
 .end

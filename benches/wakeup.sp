@@ -16,5 +16,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata out.txt v(out_p)-v(out_n)
+quit
 .endc
 .end
