@@ -1,5 +1,5 @@
-* supply
-vdd vdd 0 {vdd}
+* supply, ramped from zero so that the run starts from a defined state
+vdd vdd 0 pwl(0 0 10n {vdd})
 
 * clock and enable through their source resistances
 rclk clock_source clk 50
@@ -14,3 +14,4 @@ xdut vdd 0 in_p in_n clk en out_p out_n ready bursthold
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u
 xload_ready ready 0 cparasitic c=20f
+
