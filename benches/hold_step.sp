@@ -34,7 +34,7 @@ set wr_singlescale
 run
 
 * last clock of each step: tracked value 0.2 ns before the clock falls, held value at the end of the hold
-* droop at the hold nodes, from 1 ns after the clock falls to the end of the hold
+* droop at the hold nodes, from 3 ns after the clock falls (ph2 up, so its kick through the switch overlap is left out) to the end of the hold
 let input = v(in_p) - v(in_n)
 let output = v(out_p) - v(out_n)
 let node = v(xdut.hp) - v(xdut.hn)
@@ -44,7 +44,7 @@ let inputs = vector(17)
 let steps = vector(17)
 while k < 17
   let t_track = 150e-9 + k*100e-9 + 87.3e-9
-  let t_settled = 150e-9 + k*100e-9 + 88.5e-9
+  let t_settled = 150e-9 + k*100e-9 + 90.5e-9
   let t_held = 150e-9 + k*100e-9 + 99.9e-9
   meas tran vin find input at=$&t_track
   meas tran tracked find output at=$&t_track
