@@ -4,9 +4,8 @@ bursthold feedthrough: full-scale 19.0625 MHz tone at the outputs while held
 * supply
 vdd vdd 0 {vdd}
 
-* 40 MHz clock through 50 ohm, stopped low after the fall at 162.5 ns, so the last sample is held
-vclock_free clock_free 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
-bclock clock_source 0 v = time < 170n ? v(clock_free) : 0
+* 40 MHz clock through 50 ohm, seven periods, so the sample taken at 162.5 ns stays held
+vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 7)
 rclk clock_source clk 50
 
 * bias on at once, run released after 100 ns of recharge

@@ -28,5 +28,9 @@ settles a 0.4 V step to 0.1 mV in 7.4 ns of the 12.5 ns hold.
 | corner | follower current (uA, each) | Vsg at a 0.4 V hold node (mV) | reference start (ns) |
 |---|---|---|---|
 | typical | 182 | 417 | 121 |
-| slow | 111 | 476 | 169 |
+| slow | 111 | 476 | 180 |
 | fast | 288 | 359 | 89 |
+
+## Runs
+
+The table is from `signoff sim signoff/bursthold.toml startup --corner CORNER` at each corner, which prints ifollower_ua, vsg_mv and start_ns. The settling time is from a block testbench run while the follower was designed, which is not kept in the repository.

@@ -32,3 +32,7 @@ normal operation.
 |---|---|
 | typical | 0.9 |
 | fast | 18 |
+
+## Runs
+
+The figures above come from a block testbench run while the cell was designed. That testbench is not kept in the repository, so they cannot be reproduced from it; the pdown bench of the macro reads 0.87 uA for the whole macro at the fast corner (`signoff sim signoff/bursthold.toml pdown --corner fast`).

@@ -23,3 +23,7 @@ which passes 0.5 to 0.7 uA over the corners. The sense node now settles at 2
 to 5 mV at every corner and the two core currents agree within 0.2%. The
 pull-up still raises st within about 10 ns of en rising, because it only
 drives the gate of the small kick device.
+
+## Runs
+
+The figures above come from a block testbench run while the cell was designed. That testbench is not kept in the repository, so they cannot be reproduced from it; the startup bench (`signoff sim signoff/bursthold.toml startup --corner slow`) shows the reference starting in 180 ns at the slow corner.

@@ -24,3 +24,7 @@ window.
 | typical (tt, 1.20 V, 27 C) | 66 ps | 333 ps |
 | slow (ss, 1.14 V, -40 C) | 87 ps | 458 ps |
 | fast (ff, 1.32 V, 85 C) | 51 ps | 237 ps |
+
+## Runs
+
+The figures above come from a block testbench run while the cell was designed. That testbench is not kept in the repository, so they cannot be reproduced from it; no macro bench prints the phase edges yet.

@@ -31,3 +31,7 @@ ph1, which is bounded at 100 ps at the slow corner.
 
 The 2.5/5 um stage was kept as a compromise. The excursion is not removed, so
 the stress bench must list it with its device and duration.
+
+## Runs
+
+The figures above come from a block testbench run while the cell was designed. That testbench is not kept in the repository, so they cannot be reproduced from it; the stress bench of the macro lists the excursions that remain.

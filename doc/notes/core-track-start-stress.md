@@ -45,3 +45,7 @@ small clamp that holds the bottom plate at vss until Mtrack conducts, or a
 recharge that stops a few tens of mV short of vdd across the top plate and
 the gate, checked against the hold droop at the fast corner. The stress bench
 of the macro is the figure of record.
+
+## Runs
+
+The figures above come from a block testbench run while the cell was designed. That testbench is not kept in the repository, so they cannot be reproduced from it; the stress bench of the macro is the figure of record.

@@ -30,3 +30,7 @@ pushed the current source out of saturation and gave an optimistic 136 uV. The
 noise bench now holds each hold node at the input level through a noiseless
 100 Mohm resistor, whose pole near 1 kHz lies below the band, and stops if a
 hold node is more than 50 mV from the input.
+
+## Runs
+
+The table is from `signoff sim signoff/bursthold.toml noise --corner CORNER` at each corner, at 85 C.

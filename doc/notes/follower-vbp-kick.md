@@ -23,3 +23,7 @@ side to 0.1 mV in 5.2 ns (typical), 7.4 ns (slow) and 3.6 ns (fast). A
 common-mode step at the input, or a large mismatch between the two current
 sources, would show the tail. A bypass capacitor on vbp was not added because
 it would slow the reference start by the same ratio.
+
+## Runs
+
+The figures above come from a block testbench run while the cell was designed. That testbench is not kept in the repository, so they cannot be reproduced from it; the function and dynamic benches of the macro show the settled result.
