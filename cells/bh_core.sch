@@ -6,9 +6,9 @@ S {}
 E {}
 T {p side} 0 -1080 0 0 0.4 0.4 {}
 T {n side} 0 120 0 0 0.4 0.4 {}
-T {switch and dummy near 10 um at minimum length, since a longer L has a lower threshold here and leaks more} 0 -1040 0 0 0.2 0.2 {}
-T {Cboost about 0.5 pF, over 8 times the boosted gate node} 0 -1010 0 0 0.2 0.2 {}
-T {pulldown no wider than its cascode} 1200 -980 0 0 0.2 0.2 {}
+T {switch and dummy 8 um at minimum length, since a longer L leaks more and a smaller gate node opens the switch sooner after ph1 falls} 0 -1040 0 0 0.2 0.2 {}
+T {Cboost about 0.5 pF, about 8 times the boosted gate node} 0 -1010 0 0 0.2 0.2 {}
+T {pulldown no wider than its cascode, both wide so the gate falls fast and the sampling instant moves little with the input} 1200 -980 0 0 0.2 0.2 {}
 T {long and weak, so the kick on ph1_b moves control without dragging the top plate} 600 -660 0 0 0.2 0.2 {}
 T {Ckick pulls control low when track starts, and back to the top plate when it ends} 200 -360 0 0 0.2 0.2 {}
 T {Ccomp and Creset return the charge that Mpulldown and Mreset inject when track starts, to keep the gate above vss} 200 -390 0 0 0.2 0.2 {}
@@ -24,12 +24,12 @@ C {ipin.sym} -400 -600 0 0 {name=p7 lab=ph1}
 C {ipin.sym} -400 -560 0 0 {name=p8 lab=ph1_b}
 C {ipin.sym} -400 -520 0 0 {name=p9 lab=ph2}
 C {ipin.sym} -400 -480 0 0 {name=p10 lab=ph2_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=Mswitch_p l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=Mswitch_p l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=p11 lab=hp}
 C {lab_pin.sym} -20 -800 0 0 {name=p12 lab=gate_p}
 C {lab_pin.sym} 20 -770 0 1 {name=p13 lab=in_p}
 C {lab_pin.sym} 20 -800 0 1 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -800 0 0 {name=Mdummy_p l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -800 0 0 {name=Mdummy_p l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -830 0 1 {name=p15 lab=hp}
 C {lab_pin.sym} 280 -800 0 0 {name=p16 lab=vss}
 C {lab_pin.sym} 320 -770 0 1 {name=p17 lab=in_n}
@@ -44,12 +44,12 @@ C {lab_pin.sym} 920 -830 0 1 {name=p23 lab=bottom_p}
 C {lab_pin.sym} 880 -800 0 0 {name=p24 lab=ph2}
 C {lab_pin.sym} 920 -770 0 1 {name=p25 lab=vss}
 C {lab_pin.sym} 920 -800 0 1 {name=p26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=Mcascode_p l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=Mcascode_p l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 1 {name=p27 lab=gate_p}
 C {lab_pin.sym} 1180 -800 0 0 {name=p28 lab=vdd}
 C {lab_pin.sym} 1220 -770 0 1 {name=p29 lab=pull_p}
 C {lab_pin.sym} 1220 -800 0 1 {name=p30 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -800 0 0 {name=Mpulldown_p l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -800 0 0 {name=Mpulldown_p l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -830 0 1 {name=p31 lab=pull_p}
 C {lab_pin.sym} 1480 -800 0 0 {name=p32 lab=ph1_b}
 C {lab_pin.sym} 1520 -770 0 1 {name=p33 lab=bottom_p}
@@ -98,12 +98,12 @@ C {lab_pin.sym} 1200 -220 0 1 {name=p64 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=Cwire_bottom_p model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1400 -280 0 1 {name=p65 lab=bottom_p}
 C {lab_pin.sym} 1400 -220 0 1 {name=p66 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mswitch_n l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mswitch_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p111 lab=hn}
 C {lab_pin.sym} -20 200 0 0 {name=p112 lab=gate_n}
 C {lab_pin.sym} 20 230 0 1 {name=p113 lab=in_n}
 C {lab_pin.sym} 20 200 0 1 {name=p114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mdummy_n l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mdummy_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=p115 lab=hn}
 C {lab_pin.sym} 280 200 0 0 {name=p116 lab=vss}
 C {lab_pin.sym} 320 230 0 1 {name=p117 lab=in_p}
@@ -118,12 +118,12 @@ C {lab_pin.sym} 920 170 0 1 {name=p123 lab=bottom_n}
 C {lab_pin.sym} 880 200 0 0 {name=p124 lab=ph2}
 C {lab_pin.sym} 920 230 0 1 {name=p125 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=p126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mcascode_n l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mcascode_n l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=p127 lab=gate_n}
 C {lab_pin.sym} 1180 200 0 0 {name=p128 lab=vdd}
 C {lab_pin.sym} 1220 230 0 1 {name=p129 lab=pull_n}
 C {lab_pin.sym} 1220 200 0 1 {name=p130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mpulldown_n l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=Mpulldown_n l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=p131 lab=pull_n}
 C {lab_pin.sym} 1480 200 0 0 {name=p132 lab=ph1_b}
 C {lab_pin.sym} 1520 230 0 1 {name=p133 lab=bottom_n}
