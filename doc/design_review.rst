@@ -22,9 +22,10 @@ architecture, and the bench or run that covers it. No limit was eased.
        -66 to -61 dBc, and a drift of 15 to 30 mV over a 1 us feedthrough
        record.
      - serious
-     - Droop is a fourth SFDR share at -75 dBc. Switch and dummy near
-       W = 10 um at L = 0.13 um, every sample read at the end of the hold, and
-       offset and ramp removed before the feedthrough tone is read.
+     - Droop is a fourth SFDR share at -75 dBc. Switch and dummy at
+       L = 0.13 um and 8 um wide (the plan's 10 um gave 59.5 dBc at the slow
+       corner, see the SFDR design note), every sample read at the end of the
+       hold, and offset and ramp removed before the feedthrough tone is read.
      - dynamic and hold_step at the fast corner, hold_step prints droop_mv,
        feedthrough removes offset and ramp (measure.feedthrough)
    * - R2 hold entry
@@ -72,7 +73,10 @@ architecture, and the bench or run that covers it. No limit was eased.
        0.81 vdd at vin = 0.4 V, slow.
      - minor
      - Cb at least 8 times the boosted node, Vgs bound stated at
-       vin = 0.4 V.
+       vin = 0.4 V. With a 0.49 pF Cb the gate keeps 88% of the precharge in
+       track at typical, so Cb is about 7.4 times all that shares its charge,
+       top-plate wiring included. A smaller Cb raised SFDR further but took
+       Vgs under 0.85 vdd, so it was not taken.
      - core sizing notes and the stress and dynamic benches at slow
    * - R7 wake-up count
      - 2 + 12 + 4 + 2 clocks left out the synchroniser and gave the
