@@ -1,15 +1,15 @@
 bursthold feedthrough: full-scale 19.0625 MHz tone at the outputs while held
 .include $ROOT/spice/bursthold.spice
 
-* supply
-vdd vdd 0 {vdd}
+* supply, ramped from zero so that the run starts from a defined state
+vdd vdd 0 pwl(0 0 10n {vdd})
 
 * 40 MHz clock through 50 ohm, seven periods, so the sample taken at 162.5 ns stays held
 vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 7)
 rclk clock_source clk 50
 
-* bias on at once, run released after 100 ns of recharge
-vbias bias_on 0 pwl(0 0 1n 0 1.2n {vdd})
+* bias on once the supply is up, run released after 100 ns of recharge
+vbias bias_on 0 pwl(0 0 12n 0 12.2n {vdd})
 vrun run 0 pwl(0 0 100n 0 100.2n {vdd})
 
 * 0.8 Vpp differential around 0.2 V through 50 ohm a side

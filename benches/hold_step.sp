@@ -3,15 +3,15 @@ bursthold hold_step: differential hold step over a dc staircase at the outputs
 
 .param t0=150n tstep=100n nstep=17 vstep={0.8/(nstep-1)}
 
-* supply
-vdd vdd 0 {vdd}
+* supply, ramped from zero so that the run starts from a defined state
+vdd vdd 0 pwl(0 0 10n {vdd})
 
 * 40 MHz clock through 50 ohm, high is track
 vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 rclk clock_source clk 50
 
-* bias on at once, run released after 100 ns of recharge
-vbias bias_on 0 pwl(0 0 1n 0 1.2n {vdd})
+* bias on once the supply is up, run released after 100 ns of recharge
+vbias bias_on 0 pwl(0 0 12n 0 12.2n {vdd})
 vrun run 0 pwl(0 0 100n 0 100.2n {vdd})
 
 * staircase from -0.4 to +0.4 V differential around 0.2 V, one step every 4 clocks
