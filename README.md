@@ -35,26 +35,24 @@ extracted layout, and there is no behavioural model yet.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 65.9 | 59.5 | 69.5 | not met at slow |
-| output noise at 85 C, estimate (uV rms) | at most 180 | 157.1 | 149.8 | 165.7 | met |
-| hold-mode feedthrough, 6 mismatch samples (dB) | at most -60 | -117.0 | -111.5 | -111.9 | met |
-| hold step from its line (mV) | at most 0.5 | 0.002 | 0.015 | 0.067 | met |
+| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 68.2 | 61.5 | 70.3 | met |
+| output noise at 85 C, estimate (uV rms) | at most 180 | 157.3 | 150.0 | 166.0 | met |
+| hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -121.0 | -115.1 | -112.6 | met |
+| hold step from its line (mV) | at most 0.5 | 0.011 | 0.003 | 0.054 | met |
 | wake-up to 1 mV (ns) | at most 1000 | 580 | 580 | 580 | met |
-| power-down current (uA) | at most 2, fast only | 0.028 | 0.006 | 0.87 | met |
-| power (mW) | at most 1.6, typical only | 0.56 | 0.34 | 0.94 | met |
+| power-down current (uA) | at most 2, fast only | | | 0.87 | met |
+| power (mW) | at most 1.6, typical only | 0.56 | | | met |
 | largest device voltage (V) | at most 1.32 | 1.571 | 1.593 | 1.640 | not met |
 | reference start (ns) | at most 400 | 121 | 180 | 89 | met |
-| function, 32-sample sine fit (mV) | at most 4 | 0.105 | 0.200 | 0.118 | met |
+| function, 32-sample sine fit (mV) | at most 4 | 0.090 | 0.171 | 0.106 | met |
 
 The figures come from `signoff run signoff/bursthold.toml` on these circuits,
-except three. The feedthrough bench's clock source was changed after that run,
-and its figures are from `signoff sim signoff/bursthold.toml feedthrough` at
-each corner. Power-down current at typical and slow, and power at slow and
-fast, are printed by the same benches through `signoff sim` and are not rows
-of the specification at those corners. The noise row is an estimate, because
-ngspice has no periodic noise analysis. It adds the sampled noise, from .noise
-at the hold nodes in track, to the follower's noise, from .noise at the
-outputs in hold, each integrated from 100 kHz to 20 GHz.
+except those of the feedthrough and hold_step benches, whose supply and bias
+start were changed after that run. Their figures are from `signoff sim
+signoff/bursthold.toml BENCH --corner CORNER` at each corner. The noise row is
+an estimate, because ngspice has no periodic noise analysis. It adds the
+sampled noise, from .noise at the hold nodes in track, to the follower's noise,
+from .noise at the outputs in hold, each integrated from 100 kHz to 20 GHz.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -98,7 +96,7 @@ this machine, taken from the runs named above.
 
 | bench | circuit | simulated | CPU time of one run |
 |---|---|---|---|
-| dynamic | macro | 3.96 us | 28.4 min (slow) |
+| dynamic | macro | 3.96 us | 28.4 min (slow, first-cut core sizes) |
 | function | macro | 1.56 us | 11.3 to 11.5 min (slow, fast) |
 | wakeup | macro | 1.51 us | 9.8 to 11.2 min |
 | stress | macro | 2.5 us | 14.4 min (typical) |
@@ -110,7 +108,7 @@ this machine, taken from the runs named above.
 
 Each time is the user time of `signoff sim signoff/bursthold.toml BENCH --corner
 CORNER`, at the corner given. A whole `signoff run` of this configuration took
-32 minutes of wall time and 210 minutes of CPU on 8 cores, with the planted
+29 minutes of wall time and 193 minutes of CPU on 8 cores, with the planted
 fault. Most of a macro bench's time goes into the sequencer's kit cells (464
 of the macro's 554 PSP instances), which is why the chain benches leave them
 out.

@@ -9,7 +9,7 @@ mid-hold, power-down, wake-up again) finds devices over 1.32 V at every corner.
 |---|---|---|
 | typical | 1.571 | 417 |
 | slow | 1.593 | 397 |
-| fast | 1.640 | 374234 |
+| fast | 1.640 | 374563 |
 
 The switch pair and the followers stay under 1.32 V at typical and slow. At
 the fast corner the core's bottom-plate reset and pull-down devices reach
