@@ -1,31 +1,17 @@
 bursthold hold_step: differential hold step over a dc staircase at the outputs
 .include $ROOT/spice/bursthold.spice
+.include chain_fixture.inc
 
 .param t0=150n tstep=100n nstep=17 vstep={0.8/(nstep-1)}
 
-* supply, ramped from zero so that the run starts from a defined state
-vdd vdd 0 pwl(0 0 10n {vdd})
-
-* 40 MHz clock through 50 ohm, high is track
+* 40 MHz clock, high is track
 vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
-rclk clock_source clk 50
-
-* bias on once the supply is up, run released after 100 ns of recharge
-vbias bias_on 0 pwl(0 0 12n 0 12.2n {vdd})
-vrun run 0 pwl(0 0 100n 0 100.2n {vdd})
 
 * staircase from -0.4 to +0.4 V differential around 0.2 V, one step every 4 clocks
 * each step ramps over 1 ns at the start of a track phase
 bstair stair 0 v = -0.4 + vstep*max(0, min(nstep-1, floor((time-t0)/tstep) - 1 + min(1, ((time-t0)/tstep - floor((time-t0)/tstep))*tstep/1n)))
 bsource_p source_p 0 v = 0.2 + 0.5*v(stair)
 bsource_n source_n 0 v = 0.2 - 0.5*v(stair)
-rin_p source_p in_p 50
-rin_n source_n in_n 50
-
-* chain and next stage
-xdut vdd 0 in_p in_n clk run bias_on out_p out_n bh_analog
-xload_p out_p 0 cap_cmim w=25.8u l=25.8u m=1
-xload_n out_n 0 cap_cmim w=25.8u l=25.8u m=1
 
 .tran 20p 1.85u
 

@@ -14,4 +14,3 @@ xdut vdd 0 in_p in_n clk en out_p out_n ready bursthold
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u
 xload_ready ready 0 cparasitic c=20f
-

@@ -26,12 +26,12 @@ wake-up.
 ## Results
 
 Every figure below is from the schematic (xschem leaf cells with estimated
-wire loads, the sequencer as the kit's standard-cell transistors) and comes from
-`signoff sim signoff/bursthold.toml BENCH --corner CORNER`, one run per bench and
-corner, on the sources of this revision. Corners are typical (tt, 1.20 V, 27 C),
-slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C,
-best-case passives). No layout has been drawn yet, so no figure is from an
-extracted layout, and there is no behavioural model yet.
+wire loads, the sequencer as the kit's standard-cell transistors), and all of
+them come from the `signoff run signoff/bursthold.toml` that `.ci/run` makes on
+this revision. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V,
+-40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
+No layout has been drawn yet, so no figure is from an extracted layout, and
+there is no behavioural model yet.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
@@ -46,13 +46,10 @@ extracted layout, and there is no behavioural model yet.
 | reference start (ns) | at most 400 | 121 | 180 | 89 | met |
 | function, 32-sample sine fit (mV) | at most 4 | 0.090 | 0.171 | 0.106 | met |
 
-The figures come from `signoff run signoff/bursthold.toml` on these circuits,
-except those of the feedthrough and hold_step benches, whose supply and bias
-start were changed after that run. Their figures are from `signoff sim
-signoff/bursthold.toml BENCH --corner CORNER` at each corner. The noise row is
-an estimate, because ngspice has no periodic noise analysis. It adds the
-sampled noise, from .noise at the hold nodes in track, to the follower's noise,
-from .noise at the outputs in hold, each integrated from 100 kHz to 20 GHz.
+The noise row is an estimate, because ngspice has no periodic noise analysis.
+It adds the sampled noise, from .noise at the hold nodes in track, to the
+follower's noise, from .noise at the outputs in hold, each integrated from
+100 kHz to 20 GHz.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -92,7 +89,7 @@ that failed is on the pending list.
 ## Simulation time
 
 The benches run one ngspice thread each. Times are the CPU time of one run on
-this machine, taken from the runs named above.
+this machine.
 
 | bench | circuit | simulated | CPU time of one run |
 |---|---|---|---|
@@ -109,12 +106,11 @@ this machine, taken from the runs named above.
 Each time is the user time of `signoff sim signoff/bursthold.toml BENCH --corner
 CORNER`, at the corner given. A whole `signoff run` of this configuration took
 29 minutes of wall time and 193 minutes of CPU on 8 cores, with the planted
-fault. Most of a macro bench's time goes into the sequencer's kit cells (464
-of the macro's 554 PSP instances), which is why the chain benches leave them
-out.
+fault. Most of a macro bench's time goes into the sequencer's kit cells (464 of
+the macro's 554 PSP instances), which is why the chain benches leave them out.
 
-`.ci/run` prints its own wall time at the end. It runs the whole sign-off, so
-it takes a little longer than the run above.
+`.ci/run` prints its own wall time at the end. On a clean clone it took
+28 minutes.
 
 ## Layout of the repository
 

@@ -4,13 +4,12 @@
 
 The plan put the feedthrough of an off switch at about -72 dB, from a
 drain-source capacitance near 0.5 fF against the 2 pF hold capacitor, with
-the cross-coupled dummies cancelling it down to mismatch. The feedthrough bench
-reads -117 dB at typical, -115 dB at slow and -116 dB at fast, and with the
-dummies wired straight (each dummy on the same input as its switch) it reads
--135 dB at typical, lower still. Neither figure behaves like a drain-source
-capacitance.
+the cross-coupled dummies cancelling it down to mismatch. With the first-cut
+10 um switch, the feedthrough bench read -117 dB at typical, and with the
+dummies wired straight (each dummy on the same input as its switch) it read
+-135 dB, lower still. Neither figure behaves like a drain-source capacitance.
 
-| case | typical (dB) |
+| case, first-cut 10 um switch | typical (dB) |
 |---|---|
 | dummies crossed, six mismatch samples | -117.3 to -117.0 |
 | dummies wired straight, no mismatch | -135.4 |
@@ -18,8 +17,12 @@ capacitance.
 
 The first row is from `signoff sim signoff/bursthold.toml feedthrough --corner
 typical`; the other two are the same command on a copy of the project with
-bh_core.sch changed, and `--samples 0`. The slow and fast figures are from
-the same command at those corners with `--samples 0`.
+bh_core.sch changed, and `--samples 0`. With the 8 um switch, the worst of the
+six samples is -121.0 dB at typical, -115.1 dB at slow and -112.6 dB at fast,
+from the `signoff run` of `.ci/run`, and the fault with the dummy gates on
+their sources reads -56.4 dB at slow and -45.7 dB at fast (the fast figure
+with the 10 um switch), from `signoff sim` with `--samples 0` on a patched
+copy.
 
 ## Cause
 
