@@ -10,16 +10,21 @@ venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
 vsource_p source_p 0 sin(0.2 0.2 19.0625meg 0 0 0)
 vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 
-.tran 20p 3.96u
+* only what is read is saved, and steps are bounded at 250 ps: a run with
+* every node and 20 ps steps moved no figure by more than 0.2 dB or 2 %
+.tran 250p 3.96u
+.save v(out_p) v(out_n) v(ready) v(vdd) i(vdd)
 .meas tran supply_current avg i(vdd) from=0.7749u to=3.9499u
 .meas tran power_mw param='-supply_current*vdd*1e3'
 .meas tran ready_ns when v(ready)={vdd/2} rise=1
-.meas tran source_vsd_mv min par('(v(vdd)-max(v(out_p),v(out_n)))*1e3') from=0.7749u to=3.9499u
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+let higher = (v(out_p) + v(out_n) + abs(v(out_p) - v(out_n))) / 2
+let headroom = (v(vdd) - higher) * 1e3
+meas tran source_vsd_mv min headroom from=0.7749u to=3.9499u
 wrdata out.txt v(out_p)-v(out_n)
 quit
 .endc

@@ -9,7 +9,9 @@ venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
 vsource_p source_p 0 sin(0.2 0.2 8.75meg 0 0 0)
 vsource_n source_n 0 sin(0.2 -0.2 8.75meg 0 0 0)
 
-.tran 20p 1.56u
+* saves and step bound as in the dynamic bench
+.tran 250p 1.56u
+.save v(out_p) v(out_n) v(ready)
 .meas tran ready_ns when v(ready)={vdd/2} rise=1
 
 .control

@@ -10,7 +10,8 @@ venable enable_source 0 0
 vsource_p source_p 0 0.2
 vsource_n source_n 0 0.2
 
-.tran 50p 500n
+.tran 200p 500n
+.save i(vdd)
 .meas tran current_low avg i(vdd) from=200n to=300n
 .meas tran current_high avg i(vdd) from=400n to=500n
 .meas tran idd_low_ua param='-current_low*1e6'

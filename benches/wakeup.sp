@@ -8,7 +8,9 @@ venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
 vsource_p source_p 0 0.35
 vsource_n source_n 0 0.05
 
-.tran 20p 1.51u
+* saves and step bound as in the dynamic bench
+.tran 250p 1.51u
+.save v(out_p) v(out_n) v(ready)
 .meas tran ready_ns when v(ready)={vdd/2} rise=1
 
 .control

@@ -27,6 +27,22 @@ def sfdr(samples, signal_bin):
     return 10 * np.log10(power[signal_bin] / max(spurs.max(), 1e-300)), 2 * np.sqrt(power[signal_bin]) / count
 
 
+def harmonic_bin(signal_bin, count, order):
+    """Bin that the order-th harmonic aliases into in a count-point record."""
+    folded = order * signal_bin % count
+    return min(folded, count - folded)
+
+
+def harmonic(samples, signal_bin, order):
+    """Power of a harmonic against the fundamental (dBc, negative)."""
+    count = len(samples)
+    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    spur = harmonic_bin(signal_bin, count, order)
+    if spur in (0, signal_bin):
+        raise MeasureError(f"harmonic {order} of bin {signal_bin} falls on bin {spur} of {count}")
+    return 10 * np.log10(max(power[spur], 1e-300) / power[signal_bin])
+
+
 def sine_fit_error(samples, cycles):
     """Largest distance from the least-squares sine of known frequency (cycles over the record)."""
     count = len(samples)
@@ -71,6 +87,8 @@ def run():
         ratio, amplitude = sfdr(samples, args.bin)
         report(args.name, ratio)
         report("amplitude_mv", amplitude * 1e3)
+        report("hd2_dbc", harmonic(samples, args.bin, 2))
+        report("hd3_dbc", harmonic(samples, args.bin, 3))
     elif args.kind == "sinefit":
         error, amplitude = sine_fit_error(samples, args.cycles)
         report(args.name, error * 1e3)

@@ -49,6 +49,19 @@ def test_sfdr_picks_largest_spur_in_either_order(order):
     assert samples.sfdr(coherent(spurs=order), 61)[0] == pytest.approx(64, abs=0.01)
 
 
+def test_harmonics_alias_to_their_bins():
+    assert samples.harmonic_bin(61, 128, 2) == 6
+    assert samples.harmonic_bin(61, 128, 3) == 55
+    wave = coherent(spurs=[(6, -80), (55, -63)])
+    assert samples.harmonic(wave, 61, 2) == pytest.approx(-80, abs=0.01)
+    assert samples.harmonic(wave, 61, 3) == pytest.approx(-63, abs=0.01)
+
+
+def test_harmonic_on_the_fundamental_fails():
+    with pytest.raises(MeasureError):
+        samples.harmonic(coherent(count=64, signal_bin=16), 16, 4)
+
+
 def test_sfdr_wrong_bin_is_caught():
     assert samples.sfdr(coherent(spurs=[(5, -70)]), 60)[0] < 0
 
@@ -204,3 +217,22 @@ def test_stress_missing_node_fails(tmp_path):
     (tmp_path / "cut.raw").write_bytes((tmp_path / "short.raw").read_bytes()[:-8])
     with pytest.raises(MeasureError):
         stress.read_raw(tmp_path / "cut.raw")
+
+
+def test_tables_reads_corners_and_ranges():
+    from measure.tables import read_log, table, worst
+    found = read_log("bias_pdown fast: idd_na=23.7, vbp_below_vdd_mv=0.005\n"
+                     "dynamic slow mismatch: sfdr_dbc=61.2..63.0(sigma 0.7), power_mw=0.5\n"
+                     "Not a sign-off. Schematic of bh_bias\n")
+    assert found[("bias_pdown", "fast")]["idd_na"] == "23.7"
+    assert worst(found[("dynamic", "slow")]["sfdr_dbc"], smaller_is_worse=True) == "61.2"
+    assert "| fast | 23.7 |" in table(found, "bias_pdown", ["idd_na"], ["fast"])
+
+
+def test_tables_missing_corner_fails():
+    from measure.tables import read_log, table
+    found = read_log("bias_pdown fast: idd_na=23.7\n")
+    with pytest.raises(MeasureError):
+        table(found, "bias_pdown", ["idd_na"], ["fast", "slow"])
+    with pytest.raises(MeasureError):
+        table(found, "bias_pdown", ["vbp_below_vdd_mv"], ["fast"])

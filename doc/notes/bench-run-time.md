@@ -16,3 +16,26 @@ runs on the machine. The bench now sets `minutes = 90`, and the stress bench
 464 of the macro's 554 PSP instances, which are evaluated at every time point although they
 are static once ready has risen. The chain benches, which leave them out, run
 five to ten times faster per simulated microsecond.
+
+## Saved vectors and step bound of the macro benches
+
+The macro decks saved every node and bounded each step at their 20 ps print
+step, and the dynamic bench took 28 minutes of one core at slow. They now save
+only the vectors that they read and bound the step at 250 ps, which is still
+ten points in the shortest settling window that a figure reads. Both versions
+ran at slow on the same netlists, the earlier decks as they stood in revision
+f069b29 and the present ones, each with
+`signoff sim CONFIG BENCH --corner slow` on a machine with six other runs.
+
+| bench | figure | every node, 20 ps | read vectors, 250 ps | wall time |
+|---|---|---|---|---|
+| dynamic | sfdr_dbc | 62.551 | 62.521 | 31.5 to 14.2 min |
+| dynamic | power_mw | 0.34082 | 0.34080 | |
+| dynamic | hd3_dbc | -62.551 | -62.521 | |
+| function | fit_err_mv | 0.14498 | 0.14634 | 11.0 to 4.4 min |
+| wakeup | settle_ns | 579.9 | 579.9 | 12.1 to 4.6 min |
+| pdown (fast) | idd_ua | 0.881727 | 0.88173 | 1.3 to 0.4 min |
+
+No figure moved by more than 0.03 dB or 0.94 %. The dynamic bench's
+source_vsd_mv moved from a .meas expression, which needs a node that is not
+saved, into its .control block. It was not part of the comparison.
