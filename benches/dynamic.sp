@@ -16,7 +16,8 @@ vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 .save v(out_p) v(out_n) v(ready) v(vdd) i(vdd)
 .meas tran supply_current avg i(vdd) from=0.7749u to=3.9499u
 .meas tran power_mw param='-supply_current*vdd*1e3'
-.meas tran ready_ns when v(ready)={vdd/2} rise=1
+.meas tran ready_time when v(ready)={vdd/2} rise=1
+.meas tran ready_ns param='ready_time*1e9'
 
 .control
 set wr_singlescale

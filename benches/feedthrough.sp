@@ -9,8 +9,9 @@ vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 7)
 vsource_p source_p 0 sin(0.2 0.2 19.0625meg 0 0 0)
 vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 
-* the record runs 16 tone periods past 0.2 us
-.tran 20p 1.045u
+* the record runs 16 tone periods past 0.45 us, after the reference's 400 ns
+* start limit, so the followers have settled at every corner and sample
+.tran 20p 1.295u
 
 .control
 set wr_singlescale

@@ -30,14 +30,18 @@ let error_single = abs(output - final_single)
 meas tran settled_diff when error_diff=1e-4 cross=last from=400n to=699n
 meas tran settled_single when error_single=1e-4 cross=last from=700n to=999n
 meas tran single_at_hold find error_single at=712.6n
+meas tran final_out_p avg v(out_p) from=950n to=999n
+let error_out_p = abs(v(out_p) - final_out_p)
+meas tran out_p_at_hold find error_out_p at=712.6n
 meas tran vbp_before avg v(vbp) from=690n to=699n
 meas tran vbp_low min v(vbp) from=700n to=720n
 meas tran vbp_high max v(vbp) from=700n to=720n
 let diff_settle_ns = (settled_diff - 400.05e-9) * 1e9
 let single_settle_ns = (settled_single - 700.05e-9) * 1e9
 let single_error_mv = single_at_hold * 1e3
+let out_p_error_mv = out_p_at_hold * 1e3
 let vbp_kick_mv = max(abs(vbp_high - vbp_before), abs(vbp_low - vbp_before)) * 1e3
-print diff_settle_ns single_settle_ns single_error_mv vbp_kick_mv
+print diff_settle_ns single_settle_ns single_error_mv out_p_error_mv vbp_kick_mv
 quit
 .endc
 .end

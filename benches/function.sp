@@ -12,7 +12,8 @@ vsource_n source_n 0 sin(0.2 -0.2 8.75meg 0 0 0)
 * saves and step bound as in the dynamic bench
 .tran 250p 1.56u
 .save v(out_p) v(out_n) v(ready)
-.meas tran ready_ns when v(ready)={vdd/2} rise=1
+.meas tran ready_time when v(ready)={vdd/2} rise=1
+.meas tran ready_ns param='ready_time*1e9'
 
 .control
 set wr_singlescale

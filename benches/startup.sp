@@ -31,6 +31,7 @@ meas tran enable_time when v(en)=$&half_supply rise=1
 meas tran final_current avg follower_current from=900n to=1000n
 meas tran final_bias avg bias_current from=900n to=1000n
 meas tran vout_top avg v(out_p) from=900n to=1000n
+meas tran sense_level avg v(xbias.st) from=900n to=1000n
 let deviation = abs(follower_current / final_current - 1)
 meas tran settled_time when deviation=0.02 cross=last
 let start_ns = (settled_time - enable_time) * 1e9
@@ -38,7 +39,8 @@ let ifollower_ua = final_current * 1e6 / 2
 let ibias_ua = final_bias * 1e6
 let vsg_mv = (vout_top - 0.4) * 1e3
 let headroom_mv = (v(vdd)[0] - vout_top) * 1e3
-print start_ns ifollower_ua ibias_ua vsg_mv headroom_mv
+let sense_mv = sense_level * 1e3
+print start_ns ifollower_ua ibias_ua vsg_mv headroom_mv sense_mv
 quit
 .endc
 .end

@@ -11,7 +11,8 @@ vsource_n source_n 0 0.05
 * saves and step bound as in the dynamic bench
 .tran 250p 1.51u
 .save v(out_p) v(out_n) v(ready)
-.meas tran ready_ns when v(ready)={vdd/2} rise=1
+.meas tran ready_time when v(ready)={vdd/2} rise=1
+.meas tran ready_ns param='ready_time*1e9'
 
 .control
 set wr_singlescale

@@ -264,3 +264,19 @@ C {lab_pin.sym} 320 810 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 480 780 0 0 {name=Cwire4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 480 750 0 1 {name=l199 lab=ph2_fb}
 C {lab_pin.sym} 480 810 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 800 0 0 {name=MPgatem l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 830 0 1 {name=l200 lab=gate_mid}
+C {lab_pin.sym} -320 800 0 0 {name=l201 lab=run}
+C {lab_pin.sym} -280 770 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} -280 800 0 1 {name=l203 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 800 0 0 {name=MPlatch1m l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 830 0 1 {name=l204 lab=latch1_mid}
+C {lab_pin.sym} -220 800 0 0 {name=l205 lab=ph2_fb}
+C {lab_pin.sym} -180 770 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} -180 800 0 1 {name=l207 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 800 0 0 {name=MPlatch2m l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 830 0 1 {name=l208 lab=latch2_mid}
+C {lab_pin.sym} -120 800 0 0 {name=l209 lab=ph1_fb}
+C {lab_pin.sym} -80 770 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} -80 800 0 1 {name=l211 lab=vdd}
+T {each stack node is pulled to vdd while its lower nmos is off, so it never floats and cannot be kicked below vss} -340 740 0 0 0.2 0.2 {}

@@ -7,13 +7,12 @@ E {}
 T {p side} 0 -1080 0 0 0.4 0.4 {}
 T {n side} 0 120 0 0 0.4 0.4 {}
 T {switch and dummy 8 um at minimum length, since a longer L leaks more and a smaller gate node opens the switch sooner after ph1 falls} 0 -1040 0 0 0.2 0.2 {}
-T {Cboost about 0.5 pF, about 8 times the boosted gate node} 0 -1010 0 0 0.2 0.2 {}
+T {cboost 21 um: vgs 0.887 vdd in track at 0.4 v in, slow, extracted (core_dynamic)} 0 -1010 0 0 0.2 0.2 {}
 T {pulldown no wider than its cascode, both wide so the gate falls fast and the sampling instant moves little with the input} 1200 -980 0 0 0.2 0.2 {}
-T {long and weak, so the kick on ph1_b moves control without dragging the top plate} 600 -660 0 0 0.2 0.2 {}
-T {Ckick pulls control low when track starts, and back to the top plate when it ends} 200 -360 0 0 0.2 0.2 {}
-T {Ccomp and Creset return the charge that Mpulldown and Mreset inject when track starts, to keep the gate above vss} 200 -390 0 0 0.2 0.2 {}
-T {Cbottom steadies the bottom plate while it floats between recharge and track} 1600 -360 0 0 0.2 0.2 {}
-T {wire loads estimated for a compact layout} 800 -360 0 0 0.2 0.2 {}
+T {mrelease long and weak, so the kick on ph1_b moves control without dragging the top plate. mboost 6 um so the gate rises in about 0.45 ns at slow} 600 -660 0 0 0.2 0.2 {}
+T {ckick 7 um kicks control down when track starts, so mboost turns on at once. a larger one lifts control too far over the bottom plate when track ends} 200 -360 0 0 0.2 0.2 {}
+T {ccomp 8 um: when ph1 falls it draws the gate down through the cascode, so the switch opens on the phase edge and not on the input-dependent pull-down current. when ph1 rises it lifts the bottom plate through mpulldown before the gate draws its charge from cboost, so the floating bottom plate dips less} 200 -390 0 0 0.2 0.2 {}
+T {cbottom 16 um steadies the bottom plate while it floats between recharge and track} 1600 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -900 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -860 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -800 0 0 {name=p3 lab=in_p}
@@ -64,7 +63,7 @@ C {lab_pin.sym} 20 -580 0 1 {name=p39 lab=vdd}
 C {lab_pin.sym} -20 -550 0 0 {name=p40 lab=gate_p}
 C {lab_pin.sym} 20 -520 0 1 {name=p41 lab=top_p}
 C {lab_pin.sym} 20 -550 0 1 {name=p42 lab=top_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=Mboost_p l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=Mboost_p l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -580 0 1 {name=p43 lab=top_p}
 C {lab_pin.sym} 280 -550 0 0 {name=p44 lab=control_p}
 C {lab_pin.sym} 320 -520 0 1 {name=p45 lab=gate_p}
@@ -74,30 +73,18 @@ C {lab_pin.sym} 620 -580 0 1 {name=p47 lab=top_p}
 C {lab_pin.sym} 580 -550 0 0 {name=p48 lab=gate_p}
 C {lab_pin.sym} 620 -520 0 1 {name=p49 lab=control_p}
 C {lab_pin.sym} 620 -550 0 1 {name=p50 lab=top_p}
-C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=Cboost_p model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=Cboost_p model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 1 {name=p51 lab=top_p}
 C {lab_pin.sym} 0 -220 0 1 {name=p52 lab=bottom_p}
-C {sg13g2_pr/cap_cmim.sym} 200 -250 0 0 {name=Ckick_p model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -250 0 0 {name=Ckick_p model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -280 0 1 {name=p53 lab=control_p}
 C {lab_pin.sym} 200 -220 0 1 {name=p54 lab=ph1_b}
-C {sg13g2_pr/cap_cmim.sym} 400 -250 0 0 {name=Ccomp_p model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -250 0 0 {name=Ccomp_p model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -280 0 1 {name=p55 lab=pull_p}
 C {lab_pin.sym} 400 -220 0 1 {name=p56 lab=ph1}
 C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=Chold_p model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 1 {name=p57 lab=hp}
 C {lab_pin.sym} 600 -220 0 1 {name=p58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -250 0 0 {name=Cwire_hp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 -280 0 1 {name=p59 lab=hp}
-C {lab_pin.sym} 800 -220 0 1 {name=p60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -250 0 0 {name=Cwire_gate_p model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1000 -280 0 1 {name=p61 lab=gate_p}
-C {lab_pin.sym} 1000 -220 0 1 {name=p62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -250 0 0 {name=Cwire_top_p model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1200 -280 0 1 {name=p63 lab=top_p}
-C {lab_pin.sym} 1200 -220 0 1 {name=p64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=Cwire_bottom_p model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1400 -280 0 1 {name=p65 lab=bottom_p}
-C {lab_pin.sym} 1400 -220 0 1 {name=p66 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mswitch_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p111 lab=hn}
 C {lab_pin.sym} -20 200 0 0 {name=p112 lab=gate_n}
@@ -138,7 +125,7 @@ C {lab_pin.sym} 20 420 0 1 {name=p139 lab=vdd}
 C {lab_pin.sym} -20 450 0 0 {name=p140 lab=gate_n}
 C {lab_pin.sym} 20 480 0 1 {name=p141 lab=top_n}
 C {lab_pin.sym} 20 450 0 1 {name=p142 lab=top_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=Mboost_n l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=Mboost_n l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=p143 lab=top_n}
 C {lab_pin.sym} 280 450 0 0 {name=p144 lab=control_n}
 C {lab_pin.sym} 320 480 0 1 {name=p145 lab=gate_n}
@@ -148,37 +135,25 @@ C {lab_pin.sym} 620 420 0 1 {name=p147 lab=top_n}
 C {lab_pin.sym} 580 450 0 0 {name=p148 lab=gate_n}
 C {lab_pin.sym} 620 480 0 1 {name=p149 lab=control_n}
 C {lab_pin.sym} 620 450 0 1 {name=p150 lab=top_n}
-C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=Cboost_n model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=Cboost_n model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 720 0 1 {name=p151 lab=top_n}
 C {lab_pin.sym} 0 780 0 1 {name=p152 lab=bottom_n}
-C {sg13g2_pr/cap_cmim.sym} 200 750 0 0 {name=Ckick_n model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 750 0 0 {name=Ckick_n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 720 0 1 {name=p153 lab=control_n}
 C {lab_pin.sym} 200 780 0 1 {name=p154 lab=ph1_b}
-C {sg13g2_pr/cap_cmim.sym} 400 750 0 0 {name=Ccomp_n model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 750 0 0 {name=Ccomp_n model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 720 0 1 {name=p155 lab=pull_n}
 C {lab_pin.sym} 400 780 0 1 {name=p156 lab=ph1}
 C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=Chold_n model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 720 0 1 {name=p157 lab=hn}
 C {lab_pin.sym} 600 780 0 1 {name=p158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 750 0 0 {name=Cwire_hn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 720 0 1 {name=p159 lab=hn}
-C {lab_pin.sym} 800 780 0 1 {name=p160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 750 0 0 {name=Cwire_gate_n model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1000 720 0 1 {name=p161 lab=gate_n}
-C {lab_pin.sym} 1000 780 0 1 {name=p162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 750 0 0 {name=Cwire_top_n model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1200 720 0 1 {name=p163 lab=top_n}
-C {lab_pin.sym} 1200 780 0 1 {name=p164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 750 0 0 {name=Cwire_bottom_n model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1400 720 0 1 {name=p165 lab=bottom_n}
-C {lab_pin.sym} 1400 780 0 1 {name=p166 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 -250 0 0 {name=Cbottom_p model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -250 0 0 {name=Cbottom_p model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -280 0 1 {name=p67 lab=bottom_p}
 C {lab_pin.sym} 1600 -220 0 1 {name=p68 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 -250 0 0 {name=Creset_p model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -280 0 1 {name=p69 lab=bottom_p}
 C {lab_pin.sym} 1800 -220 0 1 {name=p70 lab=ph2_b}
-C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=Cbottom_n model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=Cbottom_n model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 720 0 1 {name=p167 lab=bottom_n}
 C {lab_pin.sym} 1600 780 0 1 {name=p168 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 750 0 0 {name=Creset_n model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}

@@ -100,3 +100,162 @@ architecture, and the bench or run that covers it. No limit was eased.
      - minor
      - Fixed with R4.
      - as R4
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it had run at the three corners. The
+findings below came from its runs and from trying the README's commands in a
+clean clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1 set-up
+     - ``make test`` in a clean clone on a machine without pytest stops at
+       "No module named pytest".
+     - serious
+     - ``make setup`` (a prerequisite of ``all``, ``cells`` and ``test``)
+       installs requirements.txt and makes xschem's folder under HOME.
+     - ``make test`` in a clean clone with an empty HOME and a fresh venv
+       without pytest (27 passed), and .ci/run, which runs ``make all`` and
+       ``make test`` with an empty HOME
+   * - F2 SFDR at slow
+     - 61.5 dBc on the schematic at slow and 60.9 dBc over three mismatch
+       samples, HD3 on top. The gate's charge is dumped into the bottom plate
+       while Mtrack still conducts, 0.14 V above the input at slow.
+     - serious
+     - Ccomp (ph1 to the pull node) grown from 3 to 8 um, so the switch opens
+       on the ph1 edge and not on the input-dependent pull-down. Cboost 21 um,
+       sized by the measured Vgs in track at vin = 0.4 V (0.887 vdd at slow,
+       extracted core). The macro's dynamic record on the extracted core gives
+       76.1 dBc at slow (76.1 to 76.3 dBc over three mismatch samples), 77.1 at
+       typical and 72.3 at fast, HD3 on top.
+     - core_dynamic (extracted core, hd3_dbc beside sfdr_dbc), dynamic at
+       slow, ``make mismatch``
+   * - F3 track start
+     - the bottom plate floats until Mtrack conducts, down to -0.155 V at
+       fast, with the top plate at 1.37 V.
+     - serious
+     - Mboost 3 to 6 um, Ckick 5 to 7 um and Ccomp 8 um, so the gate rises
+       sooner and the bottom plate is lifted before the gate draws its charge.
+       The dip at track start is 1.7, 14.3 and 28.2 mV at slow, typical and
+       fast, the gate rises in 458 ps at slow, and the top plate stays within
+       1.3221 V of the gate at fast (core_stress in signoff/stress_blocks.toml).
+     - stress bench, vmax_core_v
+   * - F4 device voltages
+     - the device-voltage row at 1.640 V (fast) and 1.571 V (typical), three
+       causes in the project's own circuits.
+     - serious
+     - delayed enables in the reference, with its footer on en and MS4
+       lifting nb during the start-up kick; pull-ups on the clock generator's
+       stacked inner nodes; the sequencer mapped without stacks taller than
+       two. The project's own blocks stay under 1.32 V at typical and slow. At
+       fast, edge overshoot remains in the core, bias and clock generator, and
+       the kit cells' inner nodes remain at every corner, each with three
+       recorded attempts in the notes and a row in signoff/pending.
+     - stress bench with the worst of each block, one own row a block
+   * - F5 kept decks
+     - design notes gave figures from testbenches that were not kept.
+     - minor
+     - benches/follower_step.sp, benches/bias_pdown.sp and
+       benches/clkgen_edges.sp are kept, run from signoff/blocks.toml and
+       signoff/core.toml, and each note names the command behind its figures.
+     - the notes' Runs sections
+   * - F6 bench time
+     - the macro benches saved every node, and dynamic took 28 minutes of one
+       core at slow.
+     - serious
+     - the macro decks save only the vectors that they read and bound the
+       step at 250 ps. At slow, dynamic went from 31.5 to 14.2 minutes and no
+       figure moved by more than 0.03 dB or 0.94 % (the comparison is in the
+       bench run-time design note).
+     - .ci/run prints its wall time, the README lists each bench's time
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 CI time
+     - 193 CPU minutes paced by a 28-minute dynamic run, with core.toml
+       started only after bursthold.toml.
+     - serious
+     - as F6, and .ci/run starts signoff/bursthold.toml and signoff/core.toml
+       together.
+     - .ci/run's wall time
+   * - S2 SFDR against extraction
+     - 0.9 dB of margin at slow over three mismatch samples, with gate wiring
+       and the boost well junction not yet counted.
+     - serious
+     - as F2. The well junction is an explicit element
+       (spice/bh_core_wells.inc) in the macro and the core bench, and every
+       bench runs the extracted core.
+     - core_sfdr at slow, dynamic at slow, ``make mismatch``
+   * - S3 feedthrough balance
+     - 10 um of in_n beside hp at minimum Metal2 space reads -59 dB.
+     - serious
+     - each switch is interleaved finger by finger with the dummy that shares
+       its hold node, and the halves are mirrored. The extracted imbalance is
+       0.091 fF (twin 0.082 fF) against an aim of 0.2 fF.
+     - core_dynamic prints delta_cds_ff, feedthrough on the extracted core
+   * - S4 fitting the model
+     - the spur at slow is dynamic, so a staircase or slow ramps cannot fit it.
+     - serious
+     - the model bench will fit a(v) and the droop from a coherent sine at a
+       neighbouring frequency and compare on a record it was not fitted on.
+     - not built yet (listed in signoff/pending under model)
+   * - S5 device-voltage route
+     - kit cells' inner nodes at 1.57 V (nor3) and 1.52 V (dfrbpq_1) at
+       typical, and nothing gated the project's own blocks.
+     - serious
+     - the stress bench prints the worst of each block beside vmax_v, and
+       signoff/bursthold.toml holds stress_core, stress_follower, stress_bias
+       and stress_clkgen at 1.32 V. The kit-cell attempts are a netlist
+       without tall stacks (kept), dfrbp_1 as the flop and swapped gate inputs,
+       and the overshoot attempts are edge rates and driver stages.
+     - stress bench, one own row a block
+   * - m1 LU.b
+     - the kit's nmos PCell draws no N+ layer.
+     - minor
+     - layout/rules.py takes N+ as Activ outside NWell and not under pSD.
+     - tests/test_layout_rules.py, drawn with the kit's PCells (an N+ strip
+       that straddles 20 um from its tie passes at 19.90 um and fails at
+       20.10 um), and ``make layout-rules`` on the drawn core in CI
+   * - m2 model noise
+     - noise moves a 128-sample model SFDR by up to 2 dB at fast.
+     - minor
+     - the model will be compared with its noise off.
+     - not built yet (model)
+   * - m3 core_dynamic edges
+     - ideal phase edges move the slow result.
+     - minor
+     - core_dynamic takes its phase delays and ramps from
+       benches/clkgen_edges.sp at slow.
+     - core_sfdr
+   * - m4 hold-node wire
+     - the core's 20 fF estimate on hp and hn leaves with the drawing.
+     - minor
+     - 4 fF a side in spice/bursthold.spice for about 60 um of Metal3 from
+       the hold capacitors' inner corners to the follower (0.069 fF/um over
+       field, from the kit's extraction rules at typical).
+     - every macro and chain bench
+   * - m5 which circuit
+     - the locked SFDR row reads the macro at its pins.
+     - minor
+     - dynamic stays on the macro, and the README names function as the
+       whole-circuit proof.
+     - dynamic, function

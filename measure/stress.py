@@ -10,6 +10,8 @@ from .data import MeasureError, main, report
 
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
 GROUND = {"0", "gnd", "vss!", "gnd!"}
+MACRO_BLOCKS = {"core": "xdut.xanalog.xcore", "follower": "xdut.xanalog.xfollower", "bias": "xdut.xanalog.xbias",
+                "clkgen": "xdut.xanalog.xclk", "seq": "xdut.xseq"}
 
 
 def read_raw(path):
@@ -101,6 +103,19 @@ def devices(deck):
     return found
 
 
+def save_lines(deck, width=100):
+    """.save cards for every node that a MOS terminal of the deck touches."""
+    nodes = sorted({node for _, _, pins in devices(deck) for node in pins.values() if node not in GROUND})
+    lines, line = [], ".save"
+    for node in nodes:
+        word = f" v({node})"
+        if len(line) + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += word
+    return lines + [line]
+
+
 def excursions(time, volts, limit):
     """[(start, duration, peak)] of each stretch where |volts| exceeds limit."""
     over = np.abs(volts) > limit
@@ -117,12 +132,15 @@ def excursions(time, volts, limit):
     return found
 
 
-def scan(raw, deck, limit, off_volts, after=0.0):
+def device_peaks(raw, deck, limit, off_volts, after=0.0):
+    """[(device, pair, peak, excursions)] for every MOS terminal pair of the deck."""
     names, data = read_raw(raw)
     if names[0] != "time":
         raise MeasureError(f"{raw}: the first variable is {names[0]}, not time")
     keep = data[0] >= after
     time, index = data[0][keep], {name: k for k, name in enumerate(names)}
+    if time.size < 2:
+        raise MeasureError(f"{raw}: fewer than two time points after {after} s")
 
     def voltage(node):
         if node in GROUND:
@@ -132,7 +150,7 @@ def scan(raw, deck, limit, off_volts, after=0.0):
             raise MeasureError(f"{raw}: node {node} was not saved")
         return data[index[key]][keep]
 
-    worst, listed = (0.0, "", ""), []
+    found = []
     for name, kind, pins in devices(deck):
         v = {pin: voltage(node) for pin, node in pins.items()}
         sign = 1 if kind == "nmos" else -1
@@ -140,27 +158,78 @@ def scan(raw, deck, limit, off_volts, after=0.0):
         pairs = {"gs": v["g"] - v["s"], "gd": v["g"] - v["d"], "ds": v["d"] - v["s"],
                  "gb": np.where(channel_off, v["g"] - v["b"], 0.0)}
         for pair, difference in pairs.items():
-            peak = float(np.max(np.abs(difference)))
-            if peak > worst[0]:
-                worst = (peak, name, pair)
-            listed += [(name, pair, *one) for one in excursions(time, difference, limit)]
+            if not np.all(np.isfinite(difference)):
+                raise MeasureError(f"{raw}: {name} v{pair} is not finite")
+            found.append((name, pair, float(np.max(np.abs(difference))), excursions(time, difference, limit)))
+    return found
+
+
+def scan(raw, deck, limit, off_volts, after=0.0):
+    worst, listed = (0.0, "", ""), []
+    for name, pair, peak, stretches in device_peaks(raw, deck, limit, off_volts, after):
+        if peak > worst[0]:
+            worst = (peak, name, pair)
+        listed += [(name, pair, *one) for one in stretches]
     return worst, listed
+
+
+def block_worst(peaks, blocks):
+    """{block: (peak, device, pair)} over the devices under each block's instance path."""
+    found = {}
+    for block, path in blocks.items():
+        inside = [(peak, name, pair) for name, pair, peak, _ in peaks if name.startswith(path.lower() + ".")]
+        if not inside:
+            raise MeasureError(f"no device under {path} for block {block}")
+        found[block] = max(inside)
+    return found
+
+
+def block_option(text):
+    name, _, path = text.partition("=")
+    if not name or not path or not re.fullmatch(r"\w+", name):
+        raise argparse.ArgumentTypeError(f"{text}: expected NAME=PATH")
+    return name, path
 
 
 def run():
     parser = argparse.ArgumentParser(prog="measure.stress")
-    parser.add_argument("raw")
-    parser.add_argument("deck")
+    parser.add_argument("raw", nargs="?")
+    parser.add_argument("deck", nargs="?")
     parser.add_argument("--limit", type=float, default=1.32)
     parser.add_argument("--off", type=float, default=0.3, help="gate drive below which a channel counts as off (V)")
     parser.add_argument("--after", type=float, default=0.0, help="ignore the power-up before this time (s)")
     parser.add_argument("--name", default="vmax_v")
+    parser.add_argument("--block", type=block_option, action="append",
+                        help="NAME=PATH, a block whose worst is printed as vmax_NAME_v (default: the macro's blocks)")
+    parser.add_argument("--save-for", metavar="DECK", help="print the .save cards that a run of DECK needs, and stop")
     args = parser.parse_args()
-    (peak, name, pair), listed = scan(args.raw, args.deck, args.limit, args.off, args.after)
-    for device, which, start, duration, top in sorted(listed, key=lambda one: -one[4]):
-        print(f"excursion {device} v{which} peak {top:.4f} V for {duration * 1e12:.0f} ps from {start * 1e9:.3f} ns")
+    if args.save_for:
+        print("\n".join(save_lines(args.save_for)))
+        return
+    if not args.raw or not args.deck:
+        parser.error("a raw file and a deck are needed")
+    blocks = dict(args.block or MACRO_BLOCKS)
+
+    peaks = device_peaks(args.raw, args.deck, args.limit, args.off, args.after)
+    listed = [(name, pair, *one) for name, pair, _, stretches in peaks for one in stretches]
+
+    # one line per device and pin pair, its worst excursion first, because a fast corner has 10^5 of them
+    grouped = {}
+    for device, which, start, duration, top in listed:
+        grouped.setdefault((device, which), []).append((top, duration, start))
+    for (device, which), stretches in sorted(grouped.items(), key=lambda item: -max(item[1])[0]):
+        top, duration, start = max(stretches)
+        more = f" and {len(stretches) - 1} more" if len(stretches) > 1 else ""
+        print(f"excursion {device} v{which} peak {top:.4f} V for {duration * 1e12:.0f} ps from {start * 1e9:.3f} ns{more}")
+
+    peak, name, pair = max((peak, name, pair) for name, pair, peak, _ in peaks)
     print(f"worst device {name} v{pair}")
+    worst = block_worst(peaks, blocks)
+    for block, (top, device, which) in worst.items():
+        print(f"worst {block} device {device} v{which}")
     report("excursions", len(listed))
+    for block, (top, device, which) in worst.items():
+        report(f"vmax_{block}_v", top)
     report(args.name, peak)
 
 

@@ -1,4 +1,5 @@
 * bursthold: differential track-and-hold macro over the leaf cells
+.include bh_core_wells.inc
 
 * analog chain
 * run and bias_on come from bh_seq in the macro, and from bench sources in the chain benches.
@@ -16,6 +17,14 @@ xwire_ph2_b ph2_b vss cparasitic c=12f
 
 * vbp runs beside the follower pair
 xwire_vbp vbp vss cparasitic c=8f
+
+* hold-node routes, about 60 um of Metal3 (0.069 fF/um over field) from the
+* hold capacitors' inner corners to the follower gates
+xwire_hp hp vss cparasitic c=4f
+xwire_hn hn vss cparasitic c=4f
+
+* boost n-well junctions on the core's top plates, which the extraction leaves out
+xwells xcore.top_p xcore.top_n vss bh_core_wells
 .ends bh_analog
 
 * macro

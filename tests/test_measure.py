@@ -1,4 +1,3 @@
-import struct
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ import pytest
 
 from measure import feedthrough, linefit, samples, stress
 from measure.data import MeasureError, columns
+from rawcase import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -157,14 +157,6 @@ def test_missing_input_fails(tmp_path):
 
 # stress
 
-def write_raw(path, names, rows):
-    header = ["Title: case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
-    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
-
-
 def stress_case(tmp_path, first, second):
     """Two cells whose devices see unequal peaks; first and second set which one is worse."""
     deck = tmp_path / "case.sp"
@@ -219,20 +211,37 @@ def test_stress_missing_node_fails(tmp_path):
         stress.read_raw(tmp_path / "cut.raw")
 
 
-def test_tables_reads_corners_and_ranges():
-    from measure.tables import read_log, table, worst
-    found = read_log("bias_pdown fast: idd_na=23.7, vbp_below_vdd_mv=0.005\n"
-                     "dynamic slow mismatch: sfdr_dbc=61.2..63.0(sigma 0.7), power_mw=0.5\n"
-                     "Not a sign-off. Schematic of bh_bias\n")
-    assert found[("bias_pdown", "fast")]["idd_na"] == "23.7"
-    assert worst(found[("dynamic", "slow")]["sfdr_dbc"], smaller_is_worse=True) == "61.2"
-    assert "| fast | 23.7 |" in table(found, "bias_pdown", ["idd_na"], ["fast"])
+def write_run(folder, run_log, post_log=None):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
 
 
-def test_tables_missing_corner_fails():
-    from measure.tables import read_log, table
-    found = read_log("bias_pdown fast: idd_na=23.7\n")
+def test_tables_reads_corners_and_samples(tmp_path):
+    from measure.tables import read_runs, table
+    write_run(tmp_path / "bias_pdown" / "fast", "idd_na              =  2.37e+01\nph1_tr = 6.2e-11 targ= 7.5e-08\n")
+    write_run(tmp_path / "dynamic" / "slow", "power_mw = 0.5\n", "sfdr_dbc = 63.0\n")
+    write_run(tmp_path / "dynamic" / "slow_sample_1", "power_mw = 0.51\n", "sfdr_dbc = 61.2\n")
+    write_run(tmp_path / "dynamic" / "slow_sample_2", "power_mw = 0.49\n", "sfdr_dbc = 62.0\n")
+    runs = read_runs(tmp_path, "bias_pdown")
+    assert runs["fast"][0]["ph1_tr"] == 6.2e-11
+    assert "| fast | 1 | 23.7 |" in table(runs, "bias_pdown", ["idd_na"], ["fast"])
+    runs = read_runs(tmp_path, "dynamic")
+    assert "| slow | 3 | 61.2 to 63 | 0.49 to 0.51 |" in table(runs, "dynamic", ["sfdr_dbc", "power_mw"], ["slow"])
+
+
+def test_tables_missing_run_or_figure_fails(tmp_path):
+    from measure.tables import read_runs, table
+    write_run(tmp_path / "bias_pdown" / "fast", "idd_na = 23.7\n")
+    write_run(tmp_path / "bias_pdown" / "fast_sample_1", "vbp_level = 1.2\n")
+    runs = read_runs(tmp_path, "bias_pdown")
     with pytest.raises(MeasureError):
-        table(found, "bias_pdown", ["idd_na"], ["fast", "slow"])
+        table(runs, "bias_pdown", ["idd_na"], ["fast", "slow"])
     with pytest.raises(MeasureError):
-        table(found, "bias_pdown", ["vbp_below_vdd_mv"], ["fast"])
+        table(runs, "bias_pdown", ["idd_na"], ["fast"])
+    with pytest.raises(MeasureError):
+        read_runs(tmp_path, "dynamic")
+    (tmp_path / "empty" / "typical").mkdir(parents=True)
+    with pytest.raises(MeasureError):
+        read_runs(tmp_path, "empty")

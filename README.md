@@ -25,51 +25,117 @@ wake-up.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with estimated
-wire loads, the sequencer as the kit's standard-cell transistors), and all of
-them come from the `signoff run signoff/bursthold.toml` that `.ci/run` makes on
-this revision. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V,
--40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
-No layout has been drawn yet, so no figure is from an extracted layout, and
-there is no behavioural model yet.
+bh_core is simulated from its extracted layout (capacitance only) in every
+bench, and the other blocks from their xschem schematics, the sequencer as the
+kit's standard-cell transistors. The figures below come from `signoff sim
+signoff/bursthold.toml BENCH --corner typical,slow,fast -j 4` on this design,
+and the feedthrough row with the record as kept (doc/notes/feedthrough-record-start.md).
+Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case
+passives) and fast (ff, 1.32 V, 85 C, best-case passives). There is no
+behavioural model yet.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 68.2 | 61.5 | 70.3 | met |
-| output noise at 85 C, estimate (uV rms) | at most 180 | 157.3 | 150.0 | 166.0 | met |
-| hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -121.0 | -115.1 | -112.6 | met |
-| hold step from its line (mV) | at most 0.5 | 0.011 | 0.003 | 0.054 | met |
+| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.06 | 76.20 | 72.26 | met |
+| third harmonic, same record (dBc) | printed | -77.06 | -76.20 | -72.26 | |
+| second harmonic, same record (dBc) | printed | -116.6 | -115.9 | -123.7 | |
+| output noise at 85 C, estimate (uV rms) | at most 180 | 157.3 | 150.1 | 166.0 | met |
+| hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -87.95 | -88.71 | -87.05 | met |
+| hold step from its line (mV) | at most 0.5 | 0.0003 | 0.071 | 0.034 | met |
+| droop over the hold (mV) | printed | 0.025 | 0.047 | 0.097 | |
 | wake-up to 1 mV (ns) | at most 1000 | 580 | 580 | 580 | met |
-| power-down current (uA) | at most 2, fast only | | | 0.87 | met |
-| power (mW) | at most 1.6, typical only | 0.56 | | | met |
-| largest device voltage (V) | at most 1.32 | 1.571 | 1.593 | 1.640 | not met |
-| reference start (ns) | at most 400 | 121 | 180 | 89 | met |
-| function, 32-sample sine fit (mV) | at most 4 | 0.090 | 0.171 | 0.106 | met |
+| power-down current (uA) | at most 2, fast only | 0.031 | 0.007 | 0.94 | met |
+| power (mW) | at most 1.6, typical only | 0.57 | 0.35 | 0.96 | met |
+| largest device voltage (V) | at most 1.32 | 1.514 | 1.567 | 1.563 | not met |
+| reference start (ns) | at most 400 | 174 | 250 | 128 | met |
+| function, 32-sample sine fit (mV) | at most 4 | 0.055 | 0.057 | 0.102 | met |
+
+The function record is the proof that the whole circuit works: the macro with
+every analog block as transistors and the sequencer as kit cells wakes from
+enable and tracks and holds a full-scale sine at each corner. The dynamic record
+runs the same circuit, because the SFDR row reads the macro at its pins.
 
 The noise row is an estimate, because ngspice has no periodic noise analysis.
 It adds the sampled noise, from .noise at the hold nodes in track, to the
 follower's noise, from .noise at the outputs in hold, each integrated from
 100 kHz to 20 GHz.
 
+The largest device voltage comes from the sequencer's kit cells, whose stacked
+inner nodes float. The project's own blocks reach, at typical, slow and fast:
+
+| block | typical (V) | slow (V) | fast (V) | own row at 1.32 V |
+|---|---|---|---|---|
+| bh_core | 1.240 | 1.209 | 1.349 | not met at fast |
+| bh_follower | 1.112 | 1.038 | 1.278 | met |
+| bh_bias | 1.216 | 1.162 | 1.332 | not met at fast |
+| bh_clkgen | 1.297 | 1.266 | 1.400 | not met at fast |
+| bh_seq (kit cells) | 1.514 | 1.567 | 1.563 | |
+
+What remains at fast is edge overshoot at the 1.32 V supply. Each remaining
+mechanism has three recorded attempts in doc/notes/ (stress-kit-cell-stacks,
+stress-edge-overshoot, clkgen-overshoot, stress-bias-enables), and each row that
+is not met is in `signoff/pending` with its best figure.
+
+### The drawn core
+
+bh_core measures 179.2 um by 77.3 um (13 860 um2). The kit's KLayout DRC finds
+no error and netgen LVS matches (`signoff run signoff/core.toml`). The core alone,
+extracted and loaded by bh_follower with its 1 pF per side, gives 76.9 dBc at
+typical, 75.9 at slow and 71.9 at fast (core_dynamic). Each hold node sees its
+two inputs within 0.091 fF of each other (delta_cds_ff, twin 0.082 fF).
+
+![bh_core layout](doc/bh_core_layout.png)
+
+Only bh_core is drawn. layout/bh_core.py, run with KLayout's Python by `make
+layout`, reads the sizes and nets from build/cells/bh_core.spice and places the
+kit's PCells (nmos, pmos, cmim, ptap1, ntap1, via_stack). One half is drawn and
+placed twice, mirrored. Each switch is interleaved finger by finger with the
+dummy that shares its hold node. The hold capacitors sit at the outer sides
+with nothing routed over them, and the boost loop sits beside its switch. A
+ptap1 row and well rings tie the substrate. Supplies and phases enter at the
+top centre and the inputs at the bottom, and hp and hn are labelled on the hold
+capacitors' top plates. `make layout-rules` measures LU.b and the wide-metal
+spacing rules on the GDS, and `make layout-png` draws the picture.
+
+### Mismatch and crossings
+
+`make mismatch` runs the dynamic record and the hold step with six mismatch
+samples at typical and slow (doc/mismatch.md). The worst SFDR is 75.69 dBc at
+slow and the worst second harmonic -87.6 dBc, and the hold step stays within
+0.146 mV of its line.
+
+`make crossings` runs each block's shortest bench at ss with 1.32 V and -40 C,
+ff with 1.14 V and 85 C, ff with 1.32 V and -40 C, and with the passives against
+the transistors (doc/crossings.md). Every row that those benches read is met
+there.
+
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
 
 ## Running
 
-The main job is the dynamic bench (128 held samples of a full-scale 19.0625 MHz
-tone at 40 MS/s) at the typical corner:
+The main job runs the whole macro at the typical corner:
 
 ```
 make dynamic
 ```
 
-The measurement code has its own tests:
+It builds the cells, the sequencer and the core's layout, then runs the
+function record, whose figures come within about 4 minutes of one core, and
+then the dynamic record (128 held samples of a full-scale 19.0625 MHz tone at
+40 MS/s), which takes about 11 minutes more.
+
+The tests of the measurement code and of the layout rules:
 
 ```
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does.
+Both commands install the Python packages that the project imports
+(requirements.txt) and make xschem's folder under HOME. `make signoff` runs the
+whole sign-off of the macro, and `.ci/run` does what CI does: it builds
+everything, runs the tests and the layout rules, and runs signoff/bursthold.toml
+and signoff/core.toml together.
 
 ## Requirements
 
@@ -79,8 +145,10 @@ make test
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | Yosys with read_slang | the sequencer, mapped to sg13g2_stdcell |
-| Python 3 with NumPy and pytest | measurements and their tests |
-| IHP SG13G2 PDK under $PDK_ROOT | models, cells and xschem symbols |
+| KLayout, with its Python module in $PYTHON_EXE | the core's layout script, its picture and the own layout rules |
+| Magic and netgen | extraction and LVS, run by signoff |
+| Python 3 | measurements and their tests; `make setup` installs NumPy, pytest and the klayout module from requirements.txt |
+| IHP SG13G2 PDK under $PDK_ROOT | models, cells, PCells, xschem symbols and the DRC deck |
 
 signoff judges every row of the specification at every corner. Its last line is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
@@ -88,35 +156,37 @@ that failed is on the pending list.
 
 ## Simulation time
 
-The benches run one ngspice thread each. Times are the CPU time of one run on
-this machine.
+The benches run one ngspice thread each. Times are the wall time of one run
+with eight runs sharing the eight cores of this machine, from `signoff sim
+signoff/bursthold.toml BENCH --corner typical,slow,fast -j 4` and the stress
+and feedthrough runs named in their notes.
 
-| bench | circuit | simulated | CPU time of one run |
+| bench | circuit | simulated | minutes a run |
 |---|---|---|---|
-| dynamic | macro | 3.96 us | 28.4 min (slow, first-cut core sizes) |
-| function | macro | 1.56 us | 11.3 to 11.5 min (slow, fast) |
-| wakeup | macro | 1.51 us | 9.8 to 11.2 min |
-| stress | macro | 2.5 us | 14.4 min (typical) |
-| pdown | macro | 0.5 us | 0.9 to 1.3 min |
-| feedthrough | chain | 1.045 us | 0.85 min a mismatch sample, 6 a corner |
-| hold_step | chain | 1.85 us | 1.9 to 2.1 min |
-| noise | chain | operating points and .noise | 5 to 9 s |
-| startup | bh_bias into bh_follower | 1 us | 3.5 s |
+| dynamic | macro | 3.96 us | 9.4 to 10.7 |
+| function | macro | 1.56 us | 3.5 to 4.0 |
+| wakeup | macro | 1.51 us | 3.1 to 3.3 |
+| stress | macro | 2.5 us | 5.0 to 5.7 |
+| pdown | macro | 0.5 us | 0.3 |
+| feedthrough | chain | 1.295 us | 0.8 to 1.0 a mismatch sample, 6 a corner |
+| hold_step | chain | 1.85 us | 2.0 |
+| noise | chain | operating points and .noise | seconds |
+| startup | bh_bias into bh_follower | 1 us | seconds |
 
-Each time is the user time of `signoff sim signoff/bursthold.toml BENCH --corner
-CORNER`, at the corner given. A whole `signoff run` of this configuration took
-29 minutes of wall time and 193 minutes of CPU on 8 cores, with the planted
-fault. Most of a macro bench's time goes into the sequencer's kit cells (464 of
-the macro's 554 PSP instances), which is why the chain benches leave them out.
+The macro decks save only the vectors that they read, and bound their time step
+no tighter than their figures need (doc/notes/bench-run-time.md and
+doc/notes/stress-run-time.md). Most of a macro bench's time goes into the
+sequencer's kit cells (464 of the macro's 554 PSP instances), which is why the
+chain benches leave them out.
 
-`.ci/run` prints its own wall time at the end. On a clean clone it took
-28 minutes.
+`.ci/run` prints its own wall time at the end.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells and symbols, and the generated sequencer netlist |
+| layout/ | the core's layout script, its picture and the own layout rules |
 | spice/ | the macro over the leaf cells |
 | hdl/ | the wake-up sequencer |
 | flow/ | synthesis of the sequencer to kit cells |
@@ -124,4 +194,4 @@ the macro's 554 PSP instances), which is why the chain benches leave them out.
 | measure/ | FFT, fits, settling and the device-voltage scan |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the measurements, their cases and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, mismatch and crossings tables, the layout picture |

@@ -11,8 +11,9 @@ deck with a .control block now ends it with `quit`, which halved the time.
 
 The dynamic bench at typical (3.96 us of the whole macro, with the sequencer as
 kit-cell transistors) was stopped by signoff after 30 minutes, with seven other
-runs on the machine. The bench now sets `minutes = 90`, and the stress bench
-`minutes = 60`. Most of the time goes into the 34 kit cells of the sequencer,
+runs on the machine. Both benches were given longer limits until the saved
+vectors and the step bound below brought them under 20 minutes, and only the
+stress bench keeps one (`minutes = 20`). Most of the time goes into the 34 kit cells of the sequencer,
 464 of the macro's 554 PSP instances, which are evaluated at every time point although they
 are static once ready has risen. The chain benches, which leave them out, run
 five to ten times faster per simulated microsecond.

@@ -1,38 +1,41 @@
 # bh_bias: leakage in power-down
 
-## What failed
+## Design
 
-The first cut of the reference drew 186 nA from vdd in power-down at the fast
-corner (ff, 1.32 V, 85 C), with en low and vbp clamped to vdd. The whole macro
-must stay under 2 uA, and the reference was planned at a few nA.
+In power-down the clamps hold pb and vbp at vdd and nb at vss, so every NMOS
+of the core and of the mirror sits off at Vgs = 0 with the full supply across
+its channel. Each such path runs through a stack of two off devices instead of
+one.
 
-| device | role | leakage (nA) |
+| path | lower device | node between |
 |---|---|---|
-| MN2 (16 um, L = 2 um) | degenerated core NMOS | 133 |
-| MN3 (4 um, L = 2 um) | mirror to vbp | 34 |
-| MS3 (1 um, L = 0.5 um) | start-up kick | 13 |
+| MN2 and the start-up kick MS3, through R1 | footer MF (8 um, L = 0.13 um, gate on en) | nf |
+| mirror MN3 from vbp | series switch MSW (4 um, L = 0.13 um, gate on en_dd) | vx |
 
-## Cause
-
-The clamps hold pb and vbp at vdd and nb at vss, so each of these NMOS sits
-off at Vgs = 0 with the full supply across it. In this kit a longer channel has
-a lower threshold and leaks more, so the long core devices chosen for supply
-rejection are the worst ones to leave in that state.
-
-## Fix
-
-A footer (MF, 8 um at 0.13 um, gate on en) is placed under the core resistor,
-and the start-up kick device returns to the same node. A series switch (MSW,
-gate on en) is placed between vbp and MN3. Each leakage path now runs through
-two off devices, and the node between them rises until the upper device sees
-a negative Vgs. The footer adds about 80 ohm (1.3%) to the core resistance in
-normal operation.
+The node between the two devices rises until the upper device sees a negative
+Vgs, which cuts its leakage by orders of magnitude. The footer adds about
+80 ohm (1.3%) to the core resistance in normal operation.
 
 | corner | reference in power-down (nA) |
 |---|---|
-| typical | 0.9 |
-| fast | 18 |
+| typical | 4.06 |
+| slow | 0.27 |
+| fast | 34.9 |
+
+The changes made for the device voltages (footer gate on en, MS4) did not raise
+it. The cell before them reads 35.6 nA at the fast corner. The whole macro draws
+0.94 uA at the fast corner (85 C, 1.32 V), against the specification's
+2 uA.
+
+## What failed
+
+The first cut had neither the footer nor the series switch. The long core
+devices, chosen for supply rejection, then leaked with the full supply across
+a single off channel. In this kit a longer channel has a lower threshold and
+leaks more, so they were the worst devices to leave in that state.
 
 ## Runs
 
-The figures above come from a block testbench run while the cell was designed. That testbench is not kept in the repository, so they cannot be reproduced from it; the pdown bench of the macro reads 0.87 uA for the whole macro at the fast corner (`signoff sim signoff/bursthold.toml pdown --corner fast`).
+- `signoff sim signoff/blocks.toml bias_pdown --corner typical,slow,fast --out build/work/stress/bias_pdown`: idd_na, the reference alone with en low, from a transient.
+- the cell before those changes: `sed -e 's/^XMF nf en /XMF nf en_dd /' -e '/^XMS4 /d' -e 's/^\(XMI4 .*\) w=0.5u l=0.13u/\1 w=0.15u l=1u/' build/cells/bh_bias.spice > build/work/stress/trial/bias_previous.spice`, then `signoff sim signoff/stress_blocks.toml bias_pdown -D bias=build/work/stress/trial/bias_previous.spice --corner fast`.
+- `signoff sim signoff/bursthold.toml pdown --corner fast --out build/work/stress/pdown_fast`: idd_ua of the whole macro.

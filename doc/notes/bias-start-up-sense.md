@@ -1,29 +1,36 @@
-# bh_bias: start-up circuit left on at the slow corner
+# bh_bias: start-up sense
+
+## Design
+
+The start-up circuit has a weak pull-up MS1 (0.15 um by 10 um) that raises the
+sense node st once en_b falls. st drives the kick device MS3, which pulls pb
+down, and MS4, which lifts nb, so the constant-gm loop leaves its zero-current
+state. Once the core runs, nb turns on the sense device MS2 (2 um by 0.5 um),
+which pulls st back to vss and ends the kick. CS (cap_cmim, 5 um by 5 um) on
+st makes st rise over tens of ns, so the kick pulls pb down slowly.
+
+| corner | st once running (mV) | reference start (ns) |
+|---|---|---|
+| typical | 2.7 | 174.2 |
+| slow | 4.3 | 249.7 |
+| fast | 2.5 | 127.7 |
 
 ## What failed
 
-With the core NMOS moved towards weak inversion (W/L of 4 to 8), the start-up
-circuit stayed on at the slow corner (ss, 1.14 V, -40 C). Its sense node st
-settled at 0.44 V instead of near vss, so the kick device kept pulling on pb.
-The two core branches then carried different currents (13.5 uA and 11.2 uA),
-and the reference sat at a point set by the start-up circuit and not by the
+With the core NMOS moved towards weak inversion (W/L of 4 to 8), the sense
+device of the first cut (1 um by 0.5 um) could no longer sink the pull-up
+current at the slow corner (ss, 1.14 V, -40 C), where nb is lowest. st then
+stayed well above vss after start-up, the kick device kept pulling on pb, and
+the reference sat at a point set by the start-up circuit instead of the
 resistor.
-
-## Cause
-
-The sense device MS2 (1 um at 0.5 um, gate on nb) was sized against the
-pull-up MS1 for a core in moderate inversion. In weak inversion and cold, nb
-is only about 0.44 V, and MS2 could not sink the pull-up current of about
-0.9 uA.
 
 ## Fix
 
-MS2 was widened to 2 um and the pull-up was weakened to 0.15 um at 10 um,
-which passes 0.5 to 0.7 uA over the corners. The sense node now settles at 2
-to 5 mV at every corner and the two core currents agree within 0.2%. The
-pull-up still raises st within about 10 ns of en rising, because it only
-drives the gate of the small kick device.
+MS2 was widened to 2 um and the pull-up weakened to 0.15 um by 10 um. st now
+settles within 5 mV of vss at every corner, as the table shows, so MS3 and MS4
+are off in normal operation. The pull-up only charges the gates of the kick
+devices and CS, so a weak one is enough.
 
 ## Runs
 
-The figures above come from a block testbench run while the cell was designed. That testbench is not kept in the repository, so they cannot be reproduced from it; the startup bench (`signoff sim signoff/bursthold.toml startup --corner slow`) shows the reference starting in 180 ns at the slow corner.
+- `signoff sim signoff/blocks.toml startup --corner typical,slow,fast --out build/work/stress/startup`, which prints sense_mv and start_ns.

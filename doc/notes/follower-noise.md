@@ -8,9 +8,9 @@ budget of 110 to 125 uV. The chain's estimate still meets the specification's
 
 | corner, 85 C | track at the hold nodes (uV) | follower gain | hold at the outputs (uV) | estimate (uV) |
 |---|---|---|---|---|
-| typical | 71.2 | 0.983 | 140.6 | 157.1 |
-| slow | 68.2 | 0.984 | 133.9 | 149.7 |
-| fast | 74.7 | 0.982 | 148.6 | 165.7 |
+| typical | 71.8 | 0.983 | 140.6 | 157.3 |
+| slow | 68.9 | 0.984 | 133.9 | 150.1 |
+| fast | 75.3 | 0.982 | 148.6 | 166.0 |
 
 ## Cause
 
@@ -25,12 +25,14 @@ would cut its share by about three, but the slow corner leaves only about
 ## Bench hazard
 
 In the hold operating point the hold nodes have no DC path, and leakage alone
-floated them to 0.47 V (fast) and 0.65 V (slow). At the slow corner this
-pushed the current source out of saturation and gave an optimistic 136 uV. The
+floated them well above the input level, most at the slow corner. There this
+pushed the current source out of saturation and gave an optimistic figure. The
 noise bench now holds each hold node at the input level through a noiseless
 100 Mohm resistor, whose pole near 1 kHz lies below the band, and stops if a
 hold node is more than 50 mV from the input.
 
 ## Runs
 
-The table is from `signoff sim signoff/bursthold.toml noise --corner CORNER` at each corner, at 85 C.
+The table is from `signoff sim signoff/bursthold.toml noise --corner typical,slow,fast --out build/work/stress/noise`, at 85 C, with the core as extracted.
+
+The 0.26 V across the stack is headroom_mv of `signoff sim signoff/blocks.toml startup --corner slow` (263.6 mV, output at a 0.4 V hold node).

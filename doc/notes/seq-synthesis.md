@@ -11,17 +11,26 @@ before the design, or Yosys cannot tell their outputs from their inputs.
 
 ## State encoding and cell count
 
-The first encoding, binary with a counter cleared on every state change, mapped
-to 53 cells, eight of them clock inverters. A thermometer code (OFF 000, REF 001, PRE 011, RUN 111) with one
-count running from the start of REF until ready maps to 34 cells, and
+The first encoding, binary with a counter cleared on every state change, needed
+a decoder behind the state register for bias_on and run. A thermometer code (OFF 000, REF 001, PRE 011, RUN 111) with one
+count running from the start of REF until ready maps to 34 cells
+(`SEQ_TALL_STACKS=1 bash flow/seq_netlist.sh FILE`), and
 bias_on and run are then flop outputs with no gate behind them. The script
 runs `synth -nofsm` so that Yosys keeps the encoding as written.
+
+The script also keeps out every cell with three or more devices in series (see
+the note on the stacked inner nodes of the kit cells), which raises the count
+to 42.
 
 | cells | count |
 |---|---|
 | sg13g2_dfrbpq_1 | 10 |
-| logic gates | 23 |
-| clock inverter | 1 |
+| sg13g2_nor2_1 | 13 |
+| sg13g2_nand2b_1 | 6 |
+| sg13g2_nand2_1 | 5 |
+| sg13g2_nor2b_1 | 4 |
+| sg13g2_and2_1 | 3 |
+| sg13g2_inv_1 (clock) | 1 |
 
 The flop outputs are the weakest drivers in the library (0.74/1.12 um), so no
 buffer is placed on bias_on, run or ready.
@@ -32,3 +41,7 @@ A testbench that declares en with an initial value of 0 gives the flops no
 falling edge of en, so they stay unknown in Icarus until the first clock.
 The reset test must drive en from an unknown or high value to 0 after time
 zero.
+
+## Runs
+
+The cell counts are those of the netlist that `make seq` writes (build/seq/bh_seq.spice, committed as cells/bh_seq.spice).

@@ -1,64 +1,99 @@
 # SFDR at the slow corner
 
+## Sampling instant
+
+The sampling instant is the fall of ph1. Ccomp, from ph1 to the pull node,
+draws the pull node and, through the cascode, the switch gate down on that
+edge. About 60 ps later ph1_b rises: Ckick lifts the control node over the top
+plate, which turns Mboost off, and Mpulldown takes the gate the rest of the way
+to the bottom plate. Until ph1_b rises, Mboost still feeds the gate from the
+top plate against Ccomp, so the gate pauses at a level set by the ratio of
+Ccomp to the gate and pull nodes. After ph1_b the gate falls at a rate set by
+Mpulldown, whose drive is vdd less the bottom plate, so it falls more slowly
+for a higher input.
+
+If the pause lies above the switch threshold, the switch opens during that
+input-dependent fall, and the threshold itself rises with the input through the
+body effect. The instant then moves with the input and the third harmonic
+grows. If the pause lies at or under the threshold, the switch opens on the ph1
+edge, whose slope does not depend on the input.
+
 ## What failed
 
-With a 10 um switch, 6 um gate pull-down and cascode and a 0.49 pF boost
-capacitor, the dynamic bench gave 65.9 dBc at typical and 69.5 dBc at fast,
-but 59.5 dBc at the slow corner (ss, 1.14 V, -40 C), against 60 dBc.
-
-## Cause
-
-The largest spur at the slow corner is the third harmonic (bin 55). The even
-harmonics are below -115 dBc, because the circuit is symmetric and the bench
-applies no mismatch. Reading the held samples 2, 5 or 8 ns before the end of
-the hold changes the third harmonic by less than 0.1 dB, and the hold nodes
-carry the same spur as the outputs, so it is set at the sampling instant and
-not by the follower or by droop.
-
-A wider switch made it worse, and so did a larger boost capacitor, while a
-stronger gate pull-down made it better. The switch opens when its gate has
-fallen to the input plus a threshold, and the threshold moves with the input
-through the body effect. The pull-down and its cascode both see a gate drive
-of vdd less the input, so they also slow down as the input rises. The sampling
-instant therefore moves with the input, and at the slow corner the gate falls
-slowly enough for this to reach -60 dBc at 19 MHz. A smaller gate node and a
-stronger pull-down shorten the fall and the spread of the instant.
-
-## Attempts
-
-Each attempt ran the analog chain (clock generator, core, follower and
-reference, with run and bias_on from bench sources) with the dynamic bench's
-input, clock and load, 128 held samples from 0.2 us, by hand with ngspice on
-netlists copied from the signoff run. That deck is not kept in the repository.
-The chain reproduces the macro's figures within 0.2 dB at all three corners.
-
-| switch (um) | pull-down and cascode (um) | boost capacitor (um side) | other | slow (dBc) | typical (dBc) | fast (dBc) |
-|---|---|---|---|---|---|---|
-| 10 | 6 | 18 | first cut | 59.5 | 66.1 | 69.6 |
-| 14 | 6 | 21.5 | | 56.3 | | |
-| 14 | 6 | 18 | | 57.6 | | |
-| 10 | 6 | 24 | | 57.5 | | |
-| 10 | 10 | 18 | | 60.4 | | |
-| 10 | 6 | 18 | Mtrack 12 um | 59.2 | | |
-| 10 | 16 | 18 | | 60.4 | | |
-| 8 | 10 | 18 | | 61.6 | 68.2 | 70.3 |
-| 8 | 16 | 18 | | 61.4 | | |
-| 8 | 10 | 18 | Mtrack 3 um | 60.4 | | |
-| 6 | 10 | 18 | Mtrack 3 um | 61.1 | | |
-| 8 | 10 | 15 | Mtrack 3 um | 62.6 | | |
-| 8 | 10 | 15 | | 63.4 | 69.4 | 70.8 |
-| 10 | 10 | 15 | | 62.3 | | |
-| 10 | 6 | 18 | Ckick 8 um | 59.4 | | |
-| 8 | 10 | 18 | Ckick 8 um | 61.5 | | |
+The first cut (switch and dummy 8 um, pull-down and cascode 10 um, Cboost
+18 um, Ccomp 3 um, Cbottom 8 um, wire-load estimates on the schematic) gave
+61.5 dBc at slow on the schematic and 60.9 to 61.5 dBc over three mismatch
+samples, with the third harmonic (bin 55) on top and the second at -80 to
+-87 dBc (figures from the design review, review of the first cut).
 
 ## Fix
 
-The switch and dummy are now 8 um and the pull-down and its cascode 10 um, with
-the boost capacitor unchanged. A 15 um boost capacitor gave 1.8 dB more, but it
-leaves the boosted gate-source voltage at 0.84 vdd, under the 0.85 vdd that the
-design review set. With the chosen sizes the boost capacitor keeps 88% of its
-precharge on the gate in track at typical (1.057 V of 1.2 V, from the gate and
-bottom-plate voltages of a short run at a 0.2 V input), so it is about 7.4
-times everything that shares its charge, wire loads on the top plate included.
+| device | first cut | now | reason |
+|---|---|---|---|
+| Ccomp | 3 um | 8 um | the gate passes the threshold on the ph1 edge; 8 um also serves the start of track (see the note on the start of track) |
+| Cboost | 18 um | 21 um | sized by the measured gate-source voltage in track at vin = 0.4 V at slow, 0.887 vdd with the extracted core |
+| Cbottom | 8 um | 16 um | steadies the bottom plate while it floats |
+| Mboost | 3 um | 6 um | start of track |
+| Ckick | 5 um | 7 um | start of track |
+| wire loads | estimates | extraction | the drawn core is simulated extracted in every bench |
 
-The macro's figures for these sizes are in the README.
+The boost n-well's junction to the substrate is an explicit 11.8 fF element on
+each top plate (spice/bh_core_wells.inc), from the drawn well (32.70 um2,
+30.20 um of perimeter) and the kit's n-well to substrate junction model.
+
+## Results
+
+All runs simulate the extracted core. The "before" column has Ccomp and Ckick
+at 5 um, Mboost at 3 um and the earlier 12 fF well estimate, with the other
+sizes as now.
+
+| bench | corner | before | now |
+|---|---|---|---|
+| dynamic (macro), sfdr_dbc | slow | 76.07 | 76.11 |
+| dynamic (macro), hd3_dbc | slow | -76.07 | -76.11 |
+| dynamic (macro), hd2_dbc | slow | -109.75 | -117.11 |
+| core_dynamic, sfdr_dbc | slow | 76.32 | 75.97 |
+| core_dynamic, vgs_track_vdd | slow | 0.883 | 0.887 |
+
+The step from the first cut's 61.5 dBc to the "before" column came with four
+changes made together (Ccomp 3 to 5 um, Cboost 18 to 21 um, Cbottom 8 to 16 um,
+wire-load estimates replaced by the extraction), which were not run one at a
+time, so the share of each is not known. The changes of the "now" column,
+made for the start of track, move the SFDR at slow by less than 0.4 dB.
+
+Three mismatch samples of the macro at slow, with the sizes as now:
+
+| sample | sfdr_dbc | hd3_dbc | hd2_dbc |
+|---|---|---|---|
+| 1 | 76.30 | -76.30 | -87.91 |
+| 2 | 76.08 | -76.08 | -93.55 |
+| 3 | 76.11 | -76.11 | -94.15 |
+
+Mismatch raises the second harmonic from -117 dBc to -88 to -94 dBc and leaves
+the third, the largest spur, within 0.2 dB. The SFDR at slow is 13 dB over the
+63 dBc aim and 16 dB over the specification's 60 dBc.
+
+At the other corners, with the sizes as now:
+
+| bench | corner | sfdr_dbc | hd3_dbc | hd2_dbc | vgs_track_vdd |
+|---|---|---|---|---|---|
+| dynamic (macro) | typical | 77.06 | -77.06 | -116.57 | |
+| dynamic (macro) | fast | 72.26 | -72.26 | -123.65 | |
+| core_dynamic | typical | 76.90 | -76.90 | -117.87 | 0.850 |
+| core_dynamic | fast | 71.91 | -71.91 | -120.53 | 0.815 |
+
+Both stay over the 66 dBc aim. The fast corner is the lowest of the three, with
+the third harmonic on top; its cause was not examined here.
+
+## Runs
+
+    signoff sim signoff/bursthold.toml dynamic --corner slow
+    signoff sim signoff/bursthold.toml dynamic --corner typical
+    signoff sim signoff/bursthold.toml dynamic --corner fast
+    signoff sim signoff/bursthold.toml dynamic --corner slow --samples 3 -j 2
+    signoff sim signoff/core.toml core_dynamic --corner slow
+    signoff sim signoff/core.toml core_dynamic --corner typical
+    signoff sim signoff/core.toml core_dynamic --corner fast
+
+The "before" runs are the same commands with Ccomp and Ckick at 5 um and
+Mboost at 3 um in cells/bh_core.sch, after `make all`.

@@ -40,14 +40,15 @@ Three mechanisms give all but a few of the excursions.
 
 ## Status
 
-No fix is made in the first cut. The reference's sense node needs a small
-capacitor or a slower en_b. The stacked nodes of the clock generator can be
-given a discharge path or reordered, but the kit cells of the sequencer cannot
-be changed, so the limit must either be met by choosing cells without such
-stacks and slowing the edges that reach them, or be shown out of reach with
-three recorded attempts. The row stays in the pending list.
+The reference and the clock generator have since been changed, and the
+sequencer is synthesised without cells taller than two devices. The notes on
+the reference's enable timing, on the NAND stacks of the clock generator, on
+edge overshoot at 1.32 V and on the stacked inner nodes of the kit cells give
+the figures that followed. The bench now prints each block's worst beside
+vmax_v.
 
 ## Runs
 
-The figures are from `signoff run signoff/bursthold.toml` on this revision,
-whose stress bench writes one excursion line a device and a pin pair.
+The figures were recorded in revision a263c9e from `signoff run
+signoff/bursthold.toml` on the first cut, whose stress measurement wrote one
+line for each excursion and which simulated the core from its schematic.
