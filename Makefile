@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAF_CELLS := bh_core bh_follower bh_bias bh_clkgen
 PYTHON ?= python3
 
-.PHONY: all setup cells seq seq-update test dynamic signoff mismatch crossings clean
+.PHONY: all setup cells seq seq-update test dynamic signoff mismatch crossings plots datasheet clean
 
 all: setup cells seq layout
 
@@ -33,6 +33,8 @@ seq-update: build/seq/bh_seq.spice
 	cp $< cells/bh_seq.spice
 
 include layout/layout.mk
+include flow/flow.mk
+include hdl/hdl.mk
 
 # measurement tests
 test: setup
@@ -70,6 +72,16 @@ crossings: all
 		--bench follower_step=diff_settle_ns,vbp_kick_mv \
 		--bench clkgen_edges=nonoverlap_ps,nonoverlap_track_ps,ph1_fall_ps \
 		--bench hold_step=step_fit_mv,droop_mv --bench wakeup=ready_ns,settle_ns --bench pdown=idd_ua; } > doc/crossings.md
+
+# datasheet plots of the hold step and the wake-up, at the three corners
+plots: all
+	signoff sim signoff/bursthold.toml hold_step wakeup --corner typical,slow,fast -j 4 --out build/plots > build/plots.log
+	$(PYTHON) doc/plots.py build/plots/spec doc
+
+# datasheet results from the last signoff run of each configuration
+datasheet: setup
+	$(PYTHON) doc/datasheet.py doc/datasheet.md signoff/bursthold.toml=build/signoff/bursthold/spec \
+		signoff/core.toml=build/signoff/core/spec
 
 clean:
 	rm -rf build

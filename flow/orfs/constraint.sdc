@@ -1,0 +1,26 @@
+current_design bh_seq
+
+# clock
+create_clock -name clk -period 25.0 -waveform {0 12.5} [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+# drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk en}]
+set_load 0.01 [get_ports {bias_on run ready}]
+
+# The registers launch on the falling edge of clk. run and bias_on feed bh_clkgen and bh_bias,
+# which act from the next rising edge, so every output must settle within the low half with
+# 2 ns left for the clock generator's gate.
+set_output_delay -max 2.0 -clock clk [get_ports {bias_on run ready}]
+set_output_delay -min 0.0 -clock clk [get_ports {bias_on run ready}]
+
+# en is asynchronous to clk. It clears every register at once, and only en_meta's input differs
+# from its reset value on release, so that release goes through the two-flop synchroniser and
+# no recovery or removal check on en is a real path. The bound keeps the reset net within a fifth
+# of a period, and hold is false.
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
+
+# derate for on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

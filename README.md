@@ -145,7 +145,8 @@ and signoff/core.toml together.
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | Yosys with read_slang | the sequencer, mapped to sg13g2_stdcell |
-| KLayout, with its Python module in $PYTHON_EXE | the core's layout script, its picture and the own layout rules |
+| KLayout, with its Python module in $PYTHON_EXE | the core's layout script, its picture, the own layout rules and the flow's GDS merge |
+| OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME (platform ihp-sg13g2) | the sequencer's flow (`make seq-flow`, bench seq_flow) |
 | Magic and netgen | extraction and LVS, run by signoff |
 | Python 3 | measurements and their tests; `make setup` installs NumPy, pytest and the klayout module from requirements.txt |
 | IHP SG13G2 PDK under $PDK_ROOT | models, cells, PCells, xschem symbols and the DRC deck |
@@ -189,7 +190,7 @@ chain benches leave them out.
 | layout/ | the core's layout script, its picture and the own layout rules |
 | spice/ | the macro over the leaf cells |
 | hdl/ | the wake-up sequencer |
-| flow/ | synthesis of the sequencer to kit cells |
+| flow/ | synthesis of the sequencer to kit cells, and its OpenROAD flow |
 | benches/ | ngspice decks |
 | measure/ | FFT, fits, settling and the device-voltage scan |
 | signoff/ | sign-off configuration, locked limits and the pending list |
