@@ -35,6 +35,7 @@ seq-update: build/seq/bh_seq.spice
 include layout/layout.mk
 include flow/flow.mk
 include hdl/hdl.mk
+include model/model.mk
 
 # measurement tests
 test: setup

@@ -1,0 +1,15 @@
+.PHONY: model-bench model-spectra
+
+# outside CI: the model bench at the three corners, and the spectra for the datasheet from that run
+MODEL_RUN := build/model-spectra
+MODEL_CORNERS := typical slow fast
+
+model-bench: all
+	@mkdir -p build
+	signoff sim signoff/bursthold.toml model --corner typical,slow,fast -j 3 --out $(MODEL_RUN) > $(MODEL_RUN).log
+
+model-spectra: model-bench
+	for corner in $(MODEL_CORNERS); do \
+	  $(PYTHON) -m model.plot_spectra $(MODEL_RUN)/spec/model/$$corner --corner $$corner --out doc/spectrum_$$corner.png || exit 1; \
+	  test $$(stat -c %s doc/spectrum_$$corner.png) -lt 61440 || { echo "doc/spectrum_$$corner.png is 60 kB or more"; exit 1; }; \
+	done

@@ -1,0 +1,132 @@
+# Model bench: parameters from the chain and the comparison
+
+The model bench (`python3 -m model.bench`, bench `model` of the sign-off
+configuration) runs once per corner. It simulates the analog chain (bh_core
+from its extracted layout, bh_follower, bh_bias and bh_clkgen from their
+schematics, bh_analog of the macro with the chain benches' fixture) in six
+plain ngspice decks, one after the other, each on one thread. It fits the
+parameters of the SystemVerilog model from them, writes them to bh_params.txt
+in its run folder, runs the model and compares it with its own transistor
+record. Nothing is read from another bench or from an earlier run.
+
+## Block benches
+
+The decks are templates in model/decks/. The bench fills in the corner's
+header and netlist and the project's root. The clock is the chain benches'
+40 MHz pulse through 50 ohm, so its fall crosses 50 % at 12.525 ns + k x 25 ns.
+Every held sample is read 0.1 ns before the next rise of the clock.
+
+| deck | stimulus | simulated | read | parameters |
+|---|---|---|---|---|
+| model_staircase | 17 DC steps from -0.4 to +0.4 V differential, two clocks each, from 450 ns | 1.3 us | output 0.2 ns before the fall (tracked) and at the end of the hold (held), hold nodes 3 ns after the fall and at the end | g0 to g5, p0 to p5, vcm_out, follower gain |
+| model_sine | full-scale sine at bin 31 of 64 (19.375 MHz), 64 held samples from 500 ns | 2.1 us | output at the end of each hold, hold nodes 3 ns after the fall and at the end | d0 to d2, a0 to a3 |
+| model_step | 0.4 V differential steps with 50 ps ramps, 3 ns into the track phases at 500 and 550 ns | 0.575 us | hold nodes | tau |
+| model_record | full-scale sine at bin 61 of 128 (19.0625 MHz), 128 held samples from 500 ns | 3.7 us | output at the end of each hold | transistor SFDR |
+| model_noise | the noise bench's two .noise runs, at the corner's own temperature | operating points | integrated noise, 100 kHz to 20 GHz | sigma_sampled, sigma_follower |
+| model_startup | the startup bench | 1 us | start_ns | t_ref |
+
+The sine and the record bound their step at 250 ps, as the macro's dynamic
+record does. The model is never fitted on the bin-61 record that it is compared
+with.
+
+## Fits
+
+The fits are in model/fit.py and follow the model's own arithmetic.
+
+| parameter | fit |
+|---|---|
+| tau | area between each hold-node step and its final value over the step height, less half the ramp, averaged over the rising and the falling step |
+| g0 to g5 | least-squares polynomial of the tracked output against the input |
+| d0 to d2 | droop rate at the outputs (hold-node change from 3 ns after the fall to the read, times the follower gain, over that time) against the held output and the mean input over the same window |
+| p0 to p5 | held minus tracked output less the model's droop over the hold, as a polynomial of the input |
+| a0 to a3 | Gauss-Newton fit of the held samples of the sine to (g + p) of the one-pole tracked sine at fall + a(v), plus the model's droop, with v the input at the fall of the clock |
+| sigma_sampled | sampled noise at the hold nodes times the follower gain |
+| sigma_follower | follower noise at the outputs in hold |
+| t_ref | start_ns of the startup deck |
+
+The chain's gain at 19 MHz is 0.04 % to 0.14 % above what g and the one-pole
+track path give, which a(v) cannot carry. The sampling-instant fit therefore
+takes a gain error of the whole transfer beside a(v). It is in phase with the
+signal, so it leaves a(v) and every spur alone, and the bench prints it
+(dynamic_gain_error_ppm) with the residual of the fit.
+
+The model then runs with noise off for 128 samples at bin 61 in Icarus and in
+Verilator, and with noise on (seed 1) for 4096 samples at bin 1951 in Icarus.
+
+## Results
+
+From `make model-bench` (`signoff sim signoff/bursthold.toml model --corner
+typical,slow,fast -j 3`), in run folder build/model-spectra. bh_core is extracted, the other blocks are
+schematics.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| transistor SFDR, 128 samples (dBc) | 77.03 | 76.29 | 72.35 |
+| model SFDR, 128 samples, noise off (dBc) | 77.80 | 77.34 | 73.31 |
+| sfdr_delta_db (dB) | 0.77 | 1.05 | 0.96 |
+| sfdr4096_dbc, noise on (dBc) | 78.41 | 77.91 | 73.73 |
+| sndr4096_db (dB) | 65.34 | 66.78 | 63.80 |
+| tau (ps) | 376.2 | 441.0 | 326.9 |
+| a0 (ps) | 402.4 | 517.4 | 308.9 |
+| sigma_sampled (uV) | 65.2 | 56.5 | 74.0 |
+| sigma_follower (uV) | 127.7 | 105.8 | 148.7 |
+| t_ref (ns) | 174.2 | 249.7 | 127.7 |
+| residual of the sampling-instant fit (uV rms) | 8.0 | 6.7 | 7.3 |
+| gain error beside a(v) (ppm) | 911 | 1407 | 432 |
+
+Icarus and Verilator gave the same 128 samples to the last printed digit at
+every corner (simulators_delta_uv = 0). The third harmonic (bin 55 of 128) sets
+the SFDR of the transistor record at every corner.
+
+The spectra in doc/spectrum_typical.png, doc/spectrum_slow.png and
+doc/spectrum_fast.png are drawn from this run by model/plot_spectra.py
+(`make model-spectra` runs the bench and draws them again).
+
+## Run time
+
+One ngspice thread a run. Times are wall time of each step at each corner in
+the run above (from the times at which its files were written), with the three
+corners running together on the eight cores. signoff's own extraction before
+the command is not included.
+
+| step | typical (s) | slow (s) | fast (s) |
+|---|---|---|---|
+| model_staircase | 66 | 70 | 64 |
+| model_sine | 73 | 79 | 65 |
+| model_step | 45 | 45 | 44 |
+| model_record | 123 | 130 | 111 |
+| model_noise and model_startup | 11 | 13 | 7 |
+| model in Icarus and Verilator | 21 | 25 | 23 |
+| whole command | 339 | 362 | 314 |
+
+A corner costs about 6 minutes of one core.
+
+## Noise operating point at -40 C
+
+The first run at slow stopped in model_noise: the operating point at full
+supply ended in NaN at -40 C (`doAnalyses: OP: Timestep too small; trouble
+with node "clk"`). The project's noise bench never met this, because it runs at
+85 C alone. The deck now sets its own shunts, tried at slow in this order:
+
+| shunt to ground on every node | design at slow | boost capacitor fault at slow |
+|---|---|---|
+| 100 Gohm (configuration) | no operating point | no operating point |
+| 1 Gohm | hold point fails the deck's check that the hold nodes sit at the sampled level | |
+| 10 Gohm | both points found | no operating point |
+| 3 Gohm | both points found | both points found |
+
+The model deck keeps `.options rshunt=3e9`. Against the configuration's
+shunts it raises the noise total at typical from 143.07 to 143.40 uV and at
+fast from 165.97 to 166.11 uV.
+
+## What the model leaves out
+
+The model's track path is one pole with a fixed time constant. When the switch
+is weak its time constant follows the input, and the tracked sine loses
+amplitude near its peaks, where a shift of the sampling instant moves nothing.
+The boost capacitor fault (tests/faults/boost_cap_too_small.patch, Cboost
+10 um by 10 um) shows it at typical: the step gives tau = 837 ps, the
+sampling-instant fit leaves 664 uV rms, and the model reads 63.5 dBc against
+52.1 dBc on the transistors, so model_agreement fails by 11.4 dB. On the design
+as drawn the same fit leaves 7 to 8 uV rms and the model is within 1.1 dB at
+every corner.
