@@ -49,6 +49,7 @@ dynamic: all
 
 signoff: all
 	signoff run signoff/bursthold.toml
+	signoff run signoff/core.toml
 
 # outside CI: six mismatch samples of the dynamic record and the hold step
 mismatch: all

@@ -88,7 +88,9 @@ architecture, and the bench or run that covers it. No limit was eased.
      - about 100 decap cells at 2.2 nA each add 0.2 uA in power-down.
      - minor
      - Fill cells only in the logic flow.
-     - pdown bench, once the sequencer is routed (the flow is not run yet)
+     - seq_flow, which routes the sequencer with fill cells and no decap;
+       the pdown bench simulates the synthesised sequencer, which has no
+       decap either
    * - R9 noise band
      - a band from 1 Hz counts the sampled noise twice, and one ending at
        1 GHz loses 20 to 40 % of the follower noise.
@@ -215,9 +217,12 @@ Review of the changed plan
    * - S4 fitting the model
      - the spur at slow is dynamic, so a staircase or slow ramps cannot fit it.
      - serious
-     - the model bench will fit a(v) and the droop from a coherent sine at a
-       neighbouring frequency and compare on a record it was not fitted on.
-     - not built yet (listed in signoff/pending under model)
+     - the model bench fits a(v) and the droop from a coherent sine at bin
+       31 of 64, read 3 ns after each fall and at the end of each hold, and
+       compares the model with its own transistor record at bin 61 of 128,
+       which it is not fitted on. The model is within 0.77, 1.05 and 0.96 dB
+       of the transistors at typical, slow and fast (``make model-bench``).
+     - model_agreement, and the boost-capacitor fault, which it catches
    * - S5 device-voltage route
      - kit cells' inner nodes at 1.57 V (nor3) and 1.52 V (dfrbpq_1) at
        typical, and nothing gated the project's own blocks.
@@ -238,8 +243,9 @@ Review of the changed plan
    * - m2 model noise
      - noise moves a 128-sample model SFDR by up to 2 dB at fast.
      - minor
-     - the model will be compared with its noise off.
-     - not built yet (model)
+     - the 128-sample comparison runs the model with its noise off; only the
+       4096-sample record has noise on.
+     - model_agreement (sfdr_delta_db), model_sfdr_4096
    * - m3 core_dynamic edges
      - ideal phase edges move the slow result.
      - minor

@@ -86,7 +86,8 @@ def test_model_rows_are_marked_model_and_text_outside_markers_is_kept(tmp_path):
     assert table["model_sfdr_4096"][6] == "model"
     assert table["model_sfdr_4096"][7] == "not run"
     text = sheet.read_text()
-    assert text.startswith("intro\n") and text.endswith("tail\n") and "old" not in text
+    assert text.startswith("intro\n") and text.endswith("tail\n") and "\nold\n" not in text
+    assert f"`signoff run {config}`" in text
 
 
 def test_missing_or_garbled_input_fails(tmp_path):

@@ -31,8 +31,8 @@ kit's standard-cell transistors. The figures below come from `signoff sim
 signoff/bursthold.toml BENCH --corner typical,slow,fast -j 4` on this design,
 and the feedthrough row with the record as kept (doc/notes/feedthrough-record-start.md).
 Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case
-passives) and fast (ff, 1.32 V, 85 C, best-case passives). There is no
-behavioural model yet.
+passives) and fast (ff, 1.32 V, 85 C, best-case passives). The datasheet
+(doc/datasheet.md) gives every row with the run that made it.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
@@ -97,6 +97,48 @@ top centre and the inputs at the bottom, and hp and hn are labelled on the hold
 capacitors' top plates. `make layout-rules` measures LU.b and the wide-metal
 spacing rules on the GDS, and `make layout-png` draws the picture.
 
+### The sequencer
+
+The wake-up sequencer's RTL (hdl/bh_seq.sv) runs inside the model in a
+self-checking testbench in Icarus and Verilator, which checks bias_on, run and
+ready against the counts of every wake-up and power-down, and the held output
+after ready. A reset test in Icarus counts unknown outputs. Both give zero
+(bench seq_sim). The stock OpenROAD flow takes the RTL through Yosys with
+read_slang to a routed block on sg13g2_stdcell (bench seq_flow,
+flow/seq_flow.sh), with the slow and fast corners and a 5% derate: the worst
+setup slack is 4.30 ns, the worst hold slack 0.019 ns, and there is no DRC,
+antenna or unrouted violation (doc/notes/seq-flow.md).
+
+The macro benches simulate the sequencer as synthesised by flow/seq_netlist.sh
+(42 cells, one clock inverter, no buffers), while the routed block that the
+flow rows judge has 36 gates of the same kinds in place of 31, one clock
+inverter for each register, three clock-tree buffers, a fanout buffer on en, a
+tie cell and fill cells. The two netlists have not been checked for
+equivalence.
+
+### The model
+
+hdl/bh_model.sv is a real-number SystemVerilog model of the macro with its
+ports, which runs in Icarus and Verilator: a one-pole track, a sampling instant
+that moves with the input, a transfer curve, a pedestal and a droop, seeded
+kT/C and follower noise, and the wake-up from the sequencer's counts and the
+reference's start. The model bench (`python3 -m model.bench`, bench model)
+fits its parameters at each corner from block benches on the chain: a DC
+staircase, a full-scale sine at bin 31 of 64, a step in track, the two .noise
+runs and the reference's start. It then compares the model, with its noise
+off, against its own 128-sample transistor record at bin 61, which it was not
+fitted on. From `make model-bench` (doc/notes/model-bench.md):
+
+| figure | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| model against transistors, 128 samples (dB) | at most 3 | 0.77 | 1.05 | 0.96 | met |
+| model SFDR, 4096 samples, bin 1951, noise on (dBc) | at least 60 | 78.41 | 77.91 | 73.73 | met |
+| model SNDR, same record (dB) | printed | 65.34 | 66.78 | 63.80 | |
+
+Icarus and Verilator give the same 128 samples. The spectra at each corner,
+model and transistors, are in doc/spectrum_typical.png, doc/spectrum_slow.png
+and doc/spectrum_fast.png.
+
 ### Mismatch and crossings
 
 `make mismatch` runs the dynamic record and the hold step with six mismatch
@@ -109,8 +151,9 @@ ff with 1.14 V and 85 C, ff with 1.32 V and -40 C, and with the passives against
 the transistors (doc/crossings.md). Every row that those benches read is met
 there.
 
-Rows that are not met, and parts that are not built yet, are listed in
-`signoff/pending`, which CI prints.
+Rows that are not met are listed in `signoff/pending`, which CI prints, with
+core_sfdr, which the core meets but signoff holds open until its load, the
+follower and the bias, is drawn (later work in the specification).
 
 ## Running
 
@@ -133,7 +176,8 @@ make test
 
 Both commands install the Python packages that the project imports
 (requirements.txt) and make xschem's folder under HOME. `make signoff` runs the
-whole sign-off of the macro, and `.ci/run` does what CI does: it builds
+whole sign-off of the macro and of the drawn core, `make datasheet` writes the
+datasheet's results table from those two runs, and `.ci/run` does what CI does: it builds
 everything, runs the tests and the layout rules, and runs signoff/bursthold.toml
 and signoff/core.toml together.
 
@@ -148,7 +192,8 @@ and signoff/core.toml together.
 | KLayout, with its Python module in $PYTHON_EXE | the core's layout script, its picture, the own layout rules and the flow's GDS merge |
 | OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME (platform ihp-sg13g2) | the sequencer's flow (`make seq-flow`, bench seq_flow) |
 | Magic and netgen | extraction and LVS, run by signoff |
-| Python 3 | measurements and their tests; `make setup` installs NumPy, pytest and the klayout module from requirements.txt |
+| Icarus Verilog and Verilator | the model and the sequencer's benches |
+| Python 3 | measurements and their tests; `make setup` installs NumPy, pytest, Matplotlib and the klayout module from requirements.txt |
 | IHP SG13G2 PDK under $PDK_ROOT | models, cells, PCells, xschem symbols and the DRC deck |
 
 signoff judges every row of the specification at every corner. Its last line is
@@ -173,6 +218,9 @@ and feedthrough runs named in their notes.
 | hold_step | chain | 1.85 us | 2.0 |
 | noise | chain | operating points and .noise | seconds |
 | startup | bh_bias into bh_follower | 1 us | seconds |
+| model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 5.2 to 6.0 a corner (doc/notes/model-bench.md) |
+| seq_sim | RTL in Icarus and Verilator | | 0.3 (`bash hdl/seq_sim.sh`, 20 s) |
+| seq_flow | the sequencer through OpenROAD | | about 1.3 (doc/notes/seq-flow.md) |
 
 The macro decks save only the vectors that they read, and bound their time step
 no tighter than their figures need (doc/notes/bench-run-time.md and
@@ -189,10 +237,11 @@ chain benches leave them out.
 | cells/ | xschem leaf cells and symbols, and the generated sequencer netlist |
 | layout/ | the core's layout script, its picture and the own layout rules |
 | spice/ | the macro over the leaf cells |
-| hdl/ | the wake-up sequencer |
+| hdl/ | the wake-up sequencer, the real-number model and their testbenches |
+| model/ | the model bench: block decks, fits and the spectra plots |
 | flow/ | synthesis of the sequencer to kit cells, and its OpenROAD flow |
 | benches/ | ngspice decks |
 | measure/ | FFT, fits, settling and the device-voltage scan |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the measurements, their cases and the planted faults |
-| doc/ | design review, design notes, mismatch and crossings tables, the layout picture |
+| doc/ | datasheet and its generator, design review, design notes, mismatch and crossings tables, plots and their script |

@@ -125,8 +125,10 @@ The model's track path is one pole with a fixed time constant. When the switch
 is weak its time constant follows the input, and the tracked sine loses
 amplitude near its peaks, where a shift of the sampling instant moves nothing.
 The boost capacitor fault (tests/faults/boost_cap_too_small.patch, Cboost
-10 um by 10 um) shows it at typical: the step gives tau = 837 ps, the
-sampling-instant fit leaves 664 uV rms, and the model reads 63.5 dBc against
-52.1 dBc on the transistors, so model_agreement fails by 11.4 dB. On the design
-as drawn the same fit leaves 7 to 8 uV rms and the model is within 1.1 dB at
-every corner.
+10 um by 10 um) shows it. In `signoff run signoff/bursthold.toml`, which plants
+the fault in a copy and runs the model bench at the three corners, the step
+gives tau = 837, 1095 and 468 ps at typical, slow and fast, the
+sampling-instant fit leaves 664, 730 and 596 uV rms, and the model reads 63.5,
+67.3 and 59.9 dBc against 52.1, 51.0 and 51.8 dBc on the transistors, so
+model_agreement fails by 11.4, 16.3 and 8.1 dB. On the design as drawn the same
+fit leaves 7 to 8 uV rms and the model is within 1.1 dB at every corner.

@@ -5,7 +5,7 @@ OpenROAD-flow-scripts flow in $FLOW_HOME, on the ihp-sg13g2 platform with
 sg13g2_stdcell. `bash flow/seq_flow.sh [FOLDER]` (default build/flow/seq, and
 `make seq-flow` from flow/flow.mk) removes the previous results in the folder,
 runs `make -f $FLOW_HOME/Makefile` with flow/orfs/config.mk, and then times and
-checks 6_final.odb in an OpenROAD session of its own (flow/orfs/report.tcl). It
+checks 6_final.odb in an OpenROAD run of its own (flow/orfs/report.tcl). It
 prints setup_slack_ns, hold_slack_ns and violations for the rows flow_setup,
 flow_hold and flow_violations, and exits non-zero when a flow step fails or a
 figure cannot be read.
