@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who were given only the
-specification and the plan. They worked concrete cases by hand from the PDK's
-models and process specification, and no simulation was run in the review.
-Each finding below names the case that breaks the plan, the fix now in the
+The findings below are those of the review of the plan, which worked
+concrete cases from the kit's models and process specification without
+simulation. Each names the case that breaks the plan, the fix now in the
 architecture, and the bench or run that covers it. No limit was eased.
 
 .. list-table::
@@ -106,9 +105,8 @@ architecture, and the bench or run that covers it. No limit was eased.
 Review of the first cut
 -----------------------
 
-The first cut was reviewed after it had run at the three corners. The
-findings below came from its runs and from trying the README's commands in a
-clean clone with an empty HOME.
+The findings below came from the first cut's runs at the three corners and
+from trying the README's commands in a clean clone with an empty HOME.
 
 .. list-table::
    :header-rows: 1

@@ -1,10 +1,14 @@
 MODEL_PARAMS ?= tests/cases/seq_model_terms.txt
 
-.PHONY: seq-sim model-sim
+.PHONY: seq-sim seq-slips model-sim
 
 # sequencer bench around the model in Icarus and Verilator, and the reset test
 seq-sim:
 	bash hdl/seq_sim.sh
+
+# outside CI: deliberate one-line slips on copies of hdl/, and what the bench makes of each
+seq-slips:
+	bash hdl/seq_slips.sh
 
 # a 4096-sample record of the model in both simulators, which must match sample for sample
 model-sim:

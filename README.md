@@ -103,7 +103,9 @@ The wake-up sequencer's RTL (hdl/bh_seq.sv) runs inside the model in a
 self-checking testbench in Icarus and Verilator, which checks bias_on, run and
 ready against the counts of every wake-up and power-down, and the held output
 after ready. A reset test in Icarus counts unknown outputs. Both give zero
-(bench seq_sim). The stock OpenROAD flow takes the RTL through Yosys with
+(bench seq_sim). `make seq-slips`, outside CI, runs the bench on
+copies of the RTL and the model with one-line slips, and
+doc/notes/seq-bench.md lists what each gives. The stock OpenROAD flow takes the RTL through Yosys with
 read_slang to a routed block on sg13g2_stdcell (bench seq_flow,
 flow/seq_flow.sh), with the slow and fast corners and a 5% derate: the worst
 setup slack is 4.30 ns, the worst hold slack 0.019 ns, and there is no DRC,

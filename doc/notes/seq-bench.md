@@ -63,23 +63,24 @@ Icarus makes three checks more than Verilator because en going from unknown to
 
 ## Slips tried
 
-The slips below were applied by hand to copies of the RTL or the model under
-build/, and the bench run in Icarus (`iverilog -g2012 -o a.vvp COPY
-hdl/bh_model.sv hdl/bh_seq_tb.sv && vvp -n a.vvp`, the reset test likewise).
+`make seq-slips` (hdl/seq_slips.sh) applies each slip below as a one-line
+edit to a copy of hdl/ under build/seq_slips/ and runs `bash hdl/seq_sim.sh`
+on that copy. Failures are the sum over Icarus and Verilator; unknown outputs
+come from the reset test in Icarus.
 
-| slip | bench failures | unknown outputs |
+| slip | failures | unknown outputs |
 |---|---|---|
-| RUN_AT one count short (the planted fault) | 6 | 0 |
-| READY_AT one count short | 4 | 0 |
-| ready left out of the reset | 340 | 176 |
-| flops on the rising edge of clk | 16 | 0 |
-| one synchroniser flop | 18 | 0 |
-| model gain 0.9 | 21 | |
-| model gain -1 | 22 | |
-| model output tracking through the hold | 22 | |
+| RUN_AT one count short (the planted fault) | 12 | 0 |
+| READY_AT one count short | 8 | 0 |
+| ready left out of the reset | 528 | 176 |
+| flops on the rising edge of clk | 32 | 0 |
+| one synchroniser flop | 36 | 0 |
 | ready set from state[1] instead of state[2] | 0 | 0 |
+| model gain 0.9 | 42 | 0 |
+| model gain -1 | 44 | 0 |
+| model output following the input through the hold | 44 | 0 |
 
-The last slip is not a fault: the count reaches READY_AT only after RUN has
+The slip on ready's state is not a fault: the count reaches READY_AT only after RUN has
 started, so the sequencer behaves the same.
 
 The planted fault (tests/faults/seq_pre_count_short.patch) gives
