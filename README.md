@@ -154,8 +154,10 @@ the transistors (doc/crossings.md). Every row that those benches read is met
 there.
 
 Rows that are not met are listed in `signoff/pending`, which CI prints, with
-core_sfdr, which the core meets but signoff holds open until its load, the
-follower and the bias, is drawn (later work in the specification).
+core_sfdr, which the extracted core meets at every corner but signoff holds
+open because the row's bench also holds the follower and the bias, its load,
+which have no layout; only bh_core is drawn (bursthold: architecture and
+budgets, Layout), so its pending row says this is signoff's limit.
 
 ## Running
 
