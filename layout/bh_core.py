@@ -1,11 +1,18 @@
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+# the kit's PCell library writes and deletes fixed file names in the temporary folder while
+# it loads, so two runs at once collide there: this process gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="bh_core_kit_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 NETLIST = "build/cells/bh_core.spice"

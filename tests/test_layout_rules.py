@@ -1,6 +1,9 @@
+import atexit
 import os
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # the kit's PCells, so N+ is drawn the way the core draws it (Activ with no pSD and no well)
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+# the kit's PCell library writes and deletes fixed file names in the temporary folder while
+# it loads, so two runs at once collide there: this process gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="bh_rules_test_kit_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 ACTIV, PSD = (1, 0), (14, 0)
