@@ -16,3 +16,6 @@ rin_n source_n in_n 50
 xdut vdd 0 in_p in_n clk run bias_on out_p out_n bh_analog
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u
+
+* wires and wells
+.include chain_loads.inc

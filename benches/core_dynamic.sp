@@ -1,31 +1,14 @@
 bh_core dynamic: 128 held samples of bin 61 at 40 MS/s, phases from bench sources
-.include $ROOT/spice/bh_core_wells.inc
+.include $ROOT/benches/wells.inc
 
 * loads above the drawn estimate, zero unless set with --at
 .param extra_gate=0 extra_top=0 extra_well=0
 
-* phase edges of bh_clkgen at the slow corner, one set for every corner, from
-* signoff sim signoff/blocks.toml clkgen_edges --corner slow with the extracted
-* core as its load; take them again whenever the core's load on a phase changes.
-* Delays are from the clock edge at 50 %, full ramps are 10-90 % / 0.8.
-.param clock_rise=25p clock_fall=12.525n
-.param ph1_up=0.809n ph1_down=0.423n ph1_tr=104.2p ph1_tf=109.9p
-.param ph1_b_down=0.847n ph1_b_up=0.470n ph1_b_tf=61.0p ph1_b_tr=64.7p
-.param ph2_down=0.357n ph2_up=0.837n ph2_tf=48.9p ph2_tr=53.5p
-.param ph2_b_up=0.412n ph2_b_down=0.898n ph2_b_tr=52.0p ph2_b_tf=49.5p
 .param start=100n period=25n
 
 vdd vdd 0 {vdd}
 
-* recharge until start, then track while the clock is high
-vph1 ph1 0 pulse(0 {vdd} {start+clock_rise+ph1_up-ph1_tr/2} {ph1_tr} {ph1_tf}
-+ {clock_fall+ph1_down-ph1_tf/2-clock_rise-ph1_up-ph1_tr/2} {period})
-vph1_b ph1_b 0 pulse({vdd} 0 {start+clock_rise+ph1_b_down-ph1_b_tf/2} {ph1_b_tf} {ph1_b_tr}
-+ {clock_fall+ph1_b_up-ph1_b_tr/2-clock_rise-ph1_b_down-ph1_b_tf/2} {period})
-vph2 ph2 0 pulse({vdd} 0 {start+clock_rise+ph2_down-ph2_tf/2} {ph2_tf} {ph2_tr}
-+ {clock_fall+ph2_up-ph2_tr/2-clock_rise-ph2_down-ph2_tf/2} {period})
-vph2_b ph2_b 0 pulse(0 {vdd} {start+clock_rise+ph2_b_up-ph2_b_tr/2} {ph2_b_tr} {ph2_b_tf}
-+ {clock_fall+ph2_b_down-ph2_b_tf/2-clock_rise-ph2_b_up-ph2_b_tr/2} {period})
+.include $ROOT/benches/core_phases.inc
 
 * 19.0625 MHz, 0.8 Vpp differential around 0.2 V, 100 ohm differential
 vsource_p source_p 0 sin(0.2 0.2 19.0625meg 0 0 0)
@@ -46,9 +29,13 @@ xtop_n xdut.top_n 0 cparasitic c={max(extra_top+extra_well,1e-18)}
 * waits for its start-up, which the reference's own bench covers
 venable enable 0 {vdd}
 xbias vdd 0 enable vbp bh_bias
-xfollower vdd 0 hp hn out_p out_n vbp bh_follower
+xfollower_p vdd 0 hp out_p vbp bh_follower
+xfollower_n vdd 0 hn out_n vbp bh_follower
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u
+xroute_p out_p 0 cparasitic c=30f
+xroute_n out_n 0 cparasitic c=30f
+xfollower_wells out_p out_n 0 bh_follower_wells
 
 * held copy for the input-to-hold-node capacitances, ph1 low and ph2 high
 vheld_in_p held_in_p 0 dc 0.2 ac 1

@@ -1,26 +1,13 @@
 bh_core stress: recharge, then full-scale track and hold, phases from bench sources
-.include $ROOT/spice/bh_core_wells.inc
+.include $ROOT/benches/wells.inc
 
 .param extra_gate=0 extra_top=0 extra_well=0
 
-* phase edges as in core_dynamic (bh_clkgen at the slow corner)
-.param clock_rise=25p clock_fall=12.525n
-.param ph1_up=0.766n ph1_down=0.406n ph1_tr=62.8p ph1_tf=59.7p
-.param ph1_b_down=0.829n ph1_b_up=0.464n ph1_b_tf=58.2p ph1_b_tr=63.2p
-.param ph2_down=0.357n ph2_up=0.815n ph2_tf=48.9p ph2_tr=53.3p
-.param ph2_b_up=0.412n ph2_b_down=0.876n ph2_b_tr=52.0p ph2_b_tf=49.8p
 .param start=20n period=25n
 
 vdd vdd 0 {vdd}
 
-vph1 ph1 0 pulse(0 {vdd} {start+clock_rise+ph1_up-ph1_tr/2} {ph1_tr} {ph1_tf}
-+ {clock_fall+ph1_down-ph1_tf/2-clock_rise-ph1_up-ph1_tr/2} {period})
-vph1_b ph1_b 0 pulse({vdd} 0 {start+clock_rise+ph1_b_down-ph1_b_tf/2} {ph1_b_tf} {ph1_b_tr}
-+ {clock_fall+ph1_b_up-ph1_b_tr/2-clock_rise-ph1_b_down-ph1_b_tf/2} {period})
-vph2 ph2 0 pulse({vdd} 0 {start+clock_rise+ph2_down-ph2_tf/2} {ph2_tf} {ph2_tr}
-+ {clock_fall+ph2_up-ph2_tr/2-clock_rise-ph2_down-ph2_tf/2} {period})
-vph2_b ph2_b 0 pulse(0 {vdd} {start+clock_rise+ph2_b_up-ph2_b_tr/2} {ph2_b_tr} {ph2_b_tf}
-+ {clock_fall+ph2_b_down-ph2_b_tf/2-clock_rise-ph2_b_up-ph2_b_tr/2} {period})
+.include $ROOT/benches/core_phases.inc
 
 * full scale, so every hold entry from 0 to 0.4 V is met within 16 cycles
 vsource_p source_p 0 sin(0.2 0.2 19.0625meg 0 0 0)

@@ -10,9 +10,10 @@ venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
 vsource_p source_p 0 sin(0.2 0.2 19.0625meg 0 0 0)
 vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 
-* only what is read is saved, and steps are bounded at 250 ps: a run with
-* every node and 20 ps steps moved no figure by more than 0.2 dB or 2 %
-.tran 250p 3.96u
+* only what is read is saved, and steps are bounded at 250 ps; at slow the SFDR holds to about
+* 0.6 dB against other bounds (doc/notes/bench-run-time.md, --at step_bound=100p)
+.param step_bound=250p
+.tran {step_bound} 3.96u
 .save v(out_p) v(out_n) v(ready) v(vdd) i(vdd)
 .meas tran supply_current avg i(vdd) from=0.7749u to=3.9499u
 .meas tran power_mw param='-supply_current*vdd*1e3'

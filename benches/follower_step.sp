@@ -1,4 +1,5 @@
 bursthold follower_step: follower pair settling into its 1 pF loads
+.include $ROOT/benches/wells.inc
 * differential: hp steps 0 to 0.4 V and hn 0.4 to 0 V at 400 ns; single: hp alone steps at 700 ns
 * the reference and its start-up sit ahead, so vbp carries its real source impedance
 
@@ -13,9 +14,13 @@ rhold_p hold_source_p hp 50
 rhold_n hold_source_n hn 50
 
 xbias vdd 0 en vbp bh_bias
-xfollower vdd 0 hp hn out_p out_n vbp bh_follower
+xfollower_p vdd 0 hp out_p vbp bh_follower
+xfollower_n vdd 0 hn out_n vbp bh_follower
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u
+xroute_p out_p 0 cparasitic c=30f
+xroute_n out_n 0 cparasitic c=30f
+xfollower_wells out_p out_n 0 bh_follower_wells
 
 .save v(out_p) v(out_n) v(vbp)
 .tran 10p 1u 0 50p

@@ -14,3 +14,12 @@ xdut vdd 0 in_p in_n clk en out_p out_n ready bursthold
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u
 xload_ready ready 0 cparasitic c=20f
+
+* wires and wells inside the macro
+.include analog_loads.inc
+xloads xdut.xanalog.ph1 xdut.xanalog.ph1_b xdut.xanalog.ph2 xdut.xanalog.ph2_b xdut.xanalog.vbp
++ xdut.xanalog.hp xdut.xanalog.hn out_p out_n xdut.xanalog.xcore.top_p xdut.xanalog.xcore.top_n 0 bh_analog_loads
+
+* control lines from the sequencer
+xwire_run xdut.run 0 cparasitic c=10f
+xwire_bias_on xdut.bias_on 0 cparasitic c=10f

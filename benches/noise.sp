@@ -28,6 +28,7 @@ rin_n source_n in_n 50
 xdut vdd 0 in_p in_n clk run bias_on out_p out_n bh_analog
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u m=1
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u m=1
+.include chain_loads.inc
 
 * held level for the operating point
 * A held node has no DC path, and leakage alone would float it up to 0.65 V and starve the current source.

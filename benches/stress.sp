@@ -33,7 +33,7 @@ vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 + v(xdut.xanalog.xcore.bottom_p) v(xdut.xanalog.xcore.control_n) v(xdut.xanalog.xcore.control_p)
 + v(xdut.xanalog.xcore.gate_n) v(xdut.xanalog.xcore.gate_p) v(xdut.xanalog.xcore.pull_n)
 + v(xdut.xanalog.xcore.pull_p) v(xdut.xanalog.xcore.top_n) v(xdut.xanalog.xcore.top_p)
-+ v(xdut.xanalog.xfollower.midn) v(xdut.xanalog.xfollower.midp) v(xdut.xseq.count_0)
++ v(xdut.xanalog.xfollower_n.mid) v(xdut.xanalog.xfollower_p.mid) v(xdut.xseq.count_0)
 + v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3) v(xdut.xseq.count_4)
 + v(xdut.xseq.en_meta) v(xdut.xseq.n1) v(xdut.xseq.n10) v(xdut.xseq.n11) v(xdut.xseq.n12)
 + v(xdut.xseq.n13) v(xdut.xseq.n14) v(xdut.xseq.n15) v(xdut.xseq.n16) v(xdut.xseq.n17)

@@ -1,4 +1,5 @@
 bursthold stress_bias: reference and follower through the macro stress bench's enable events
+.include $ROOT/benches/wells.inc
 * bias_on follows the sequencer: up two clock falls after en, down at once when en falls
 
 vdd vdd 0 pwl(0 0 10n {vdd})
@@ -17,9 +18,13 @@ rhold_n hold_source_n hn 50
 
 xbias vdd 0 bias_on vbp bh_bias
 xwire_vbp vbp 0 cparasitic c=8f
-xfollower vdd 0 hp hn out_p out_n vbp bh_follower
+xfollower_p vdd 0 hp out_p vbp bh_follower
+xfollower_n vdd 0 hn out_n vbp bh_follower
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u
+xroute_p out_p 0 cparasitic c=30f
+xroute_n out_n 0 cparasitic c=30f
+xfollower_wells out_p out_n 0 bh_follower_wells
 
 .control
 set filetype=binary

@@ -160,10 +160,3 @@ C {sg13g2_pr/cap_cmim.sym} 220 360 0 0 {name=CF model=cap_cmim w=10u l=10u m=1 s
 C {lab_pin.sym} 220 330 0 0 {name=l114 lab=nf}
 C {lab_pin.sym} 220 390 0 0 {name=l115 lab=vss}
 T {cf holds nf while the footer is open} 260 360 0 0 0.2 0.2 {}
-T {wire loads} 1260 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l79 lab=pb}
-C {lab_pin.sym} 1300 230 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 0 {name=l81 lab=nb}
-C {lab_pin.sym} 1400 230 0 0 {name=l82 lab=vss}

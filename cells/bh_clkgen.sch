@@ -82,7 +82,7 @@ C {lab_pin.sym} 980 230 0 1 {name=l57 lab=mid1}
 C {lab_pin.sym} 940 260 0 0 {name=l58 lab=pre1}
 C {lab_pin.sym} 980 290 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 980 260 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 360 0 0 {name=MPmid1 l=0.13u w=5.0u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 360 0 0 {name=MPmid1 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 330 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1100 360 0 0 {name=l62 lab=pre1}
 C {lab_pin.sym} 1140 390 0 1 {name=l63 lab=mid1}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1940 230 0 1 {name=l81 lab=cmid1}
 C {lab_pin.sym} 1900 260 0 0 {name=l82 lab=cpre1}
 C {lab_pin.sym} 1940 290 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1940 260 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 360 0 0 {name=MPcmid1 l=0.13u w=5.0u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 360 0 0 {name=MPcmid1 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 2060 360 0 0 {name=l86 lab=cpre1}
 C {lab_pin.sym} 2100 390 0 1 {name=l87 lab=cmid1}
@@ -150,6 +150,7 @@ C {lab_pin.sym} 3060 360 0 1 {name=l112 lab=vdd}
 T {phase 2} 0 400 0 0 0.3 0.3 {}
 T {ph1_b and ph2_b switch one stage after ph1 and ph2 and feed the other latch input, so the gap holds for all four lines} 0 440 0 0 0.2 0.2 {}
 T {two 0.5/1 um inverters set the gap (150 ps fast to 600 ps slow)} 0 460 0 0 0.2 0.2 {}
+T {the 5 um pmos of the mid stages has 2 fingers, because 3 fingers of 1.667 um are off the layout grid} 0 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNlatch2a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l113 lab=x2}
 C {lab_pin.sym} -20 520 0 0 {name=l114 lab=clkg_b}
@@ -185,7 +186,7 @@ C {lab_pin.sym} 980 490 0 1 {name=l137 lab=mid2}
 C {lab_pin.sym} 940 520 0 0 {name=l138 lab=pre2}
 C {lab_pin.sym} 980 550 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 980 520 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 620 0 0 {name=MPmid2 l=0.13u w=5.0u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 620 0 0 {name=MPmid2 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 590 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 1100 620 0 0 {name=l142 lab=pre2}
 C {lab_pin.sym} 1140 650 0 1 {name=l143 lab=mid2}
@@ -215,7 +216,7 @@ C {lab_pin.sym} 1940 490 0 1 {name=l161 lab=cmid2}
 C {lab_pin.sym} 1900 520 0 0 {name=l162 lab=cpre2}
 C {lab_pin.sym} 1940 550 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1940 520 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 620 0 0 {name=MPcmid2 l=0.13u w=5.0u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 620 0 0 {name=MPcmid2 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 590 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 2060 620 0 0 {name=l166 lab=cpre2}
 C {lab_pin.sym} 2100 650 0 1 {name=l167 lab=cmid2}
@@ -250,20 +251,6 @@ C {lab_pin.sym} 3060 590 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 3020 620 0 0 {name=l190 lab=dly2_1}
 C {lab_pin.sym} 3060 650 0 1 {name=l191 lab=ph2_fb}
 C {lab_pin.sym} 3060 620 0 1 {name=l192 lab=vdd}
-T {wire loads} 0 660 0 0 0.3 0.3 {}
-T {feedback and clkg lines, estimated} 0 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=Cwire1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 1 {name=l193 lab=clkg}
-C {lab_pin.sym} 0 810 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 780 0 0 {name=Cwire2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 160 750 0 1 {name=l195 lab=clkg_b}
-C {lab_pin.sym} 160 810 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 780 0 0 {name=Cwire3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 750 0 1 {name=l197 lab=ph1_fb}
-C {lab_pin.sym} 320 810 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 780 0 0 {name=Cwire4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 480 750 0 1 {name=l199 lab=ph2_fb}
-C {lab_pin.sym} 480 810 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 800 0 0 {name=MPgatem l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 830 0 1 {name=l200 lab=gate_mid}
 C {lab_pin.sym} -320 800 0 0 {name=l201 lab=run}

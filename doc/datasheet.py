@@ -15,9 +15,8 @@ SOURCES = {
     "model": "model",
     "seq_sim": "RTL",
     "seq_flow": "routed gates",
-    "core_dynamic": "core extracted, its load schematic",
 }
-MACRO_SOURCE = "schematic, core extracted"
+MACRO_SOURCE = "drawn cells extracted"
 
 
 class DatasheetError(Exception):

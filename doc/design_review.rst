@@ -147,7 +147,7 @@ from trying the README's commands in a clean clone with an empty HOME.
        sooner and the bottom plate is lifted before the gate draws its charge.
        The dip at track start is 1.7, 14.3 and 28.2 mV at slow, typical and
        fast, the gate rises in 458 ps at slow, and the top plate stays within
-       1.3221 V of the gate at fast (core_stress in signoff/stress_blocks.toml).
+       1.3221 V of the gate at fast (core_stress in work/stress_blocks.toml).
      - stress bench, vmax_core_v
    * - F4 device voltages
      - the device-voltage row at 1.640 V (fast) and 1.571 V (typical), three
@@ -165,7 +165,7 @@ from trying the README's commands in a clean clone with an empty HOME.
      - design notes gave figures from testbenches that were not kept.
      - minor
      - benches/follower_step.sp, benches/bias_pdown.sp and
-       benches/clkgen_edges.sp are kept, run from signoff/blocks.toml and
+       benches/clkgen_edges.sp are kept, run from work/blocks.toml and
        signoff/core.toml, and each note names the command behind its figures.
      - the notes' Runs sections
    * - F6 bench time
@@ -263,3 +263,120 @@ Review of the changed plan
      - dynamic stays on the macro, and the README names function as the
        whole-circuit proof.
      - dynamic, function
+
+Review of the drawn core
+------------------------
+
+The findings below came from reading the built project after the core had
+been drawn, with the runs that each names. D1 to D7 are from that reading,
+and T2, T4, T5, n1, n7 and n8 from the review of the whole-macro plan. A
+finding of the drawing itself, E1, is added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1 core_sfdr open
+     - core_sfdr was pending with a reason that blamed signoff, while its
+       bench held bh_follower and bh_bias, which had no layout.
+     - serious
+     - bh_follower, bh_bias and bh_clkgen are drawn (layout/bh_follower.py,
+       bh_bias.py, bh_clkgen.py), and signoff/core.toml lists all four drawn
+       cells. core_sfdr is met on a bench whose cells are all extracted.
+     - core_sfdr in signoff/core.toml
+   * - D2 (T4) configurations CI skips
+     - signoff/blocks.toml and signoff/stress_blocks.toml sat in signoff/,
+       where CI did not run them, and failed when run whole.
+     - serious
+     - both moved to work/ with the make targets that use them (``make
+       crossings``), and .ci/run runs every configuration in signoff/ but
+       the limits files.
+     - .ci/run
+   * - D3 (T5) CI time
+     - 1963 s on a clean clone, 180 CPU minutes, and drawn cells make every
+       bench longer.
+     - serious
+     - the benches simulate each drawn cell with its parallel fingers merged
+       (E1), the configurations start together, and the README tables each
+       bench's minutes.
+     - .ci/run's wall time, the README's run-time table
+   * - D4 fast aperture
+     - at fast the switch opens later for a low input than for a high one,
+       which sets the fast corner's third harmonic.
+     - serious
+     - the cause is recorded in the SFDR note (the pause after ph1 lies over
+       the threshold at fast, and the bottom plate rises 176 mV over a 0 V
+       input). It is not mended in the first mode, because the candidate
+       (a larger Ccomp) moves the start of track and the slow corner; the
+       second mode removes the cause.
+     - core_aperture (work/core_aperture.sp), dynamic at fast
+   * - D5 static spur at slow
+     - the slow corner's third harmonic is static, not from the sampling
+       instant.
+     - minor
+     - the staircase with every cell drawn puts it in the follower's
+       transfer curve (-79.0 dBc at slow, the hold nodes -106.0 dBc), as
+       recorded in the SFDR note.
+     - static_curve (work/static_curve.sp)
+   * - D6 core_stress edges
+     - benches/core_stress.sp claimed core_dynamic's phase edges but had
+       others.
+     - minor
+     - both decks include benches/core_phases.inc, taken from the drawn
+       clock generator at slow.
+     - core_sfdr, core_stress
+   * - D7 dynamic step bound
+     - at slow, 20 ps steps moved the SFDR by 0.6 dB and the second
+       harmonic by 18 dB against 250 ps, so the deck's statement did not
+       hold there.
+     - minor
+     - the deck's comment and doc/notes/bench-run-time.md give what each
+       bound gives at each corner (see that note).
+     - dynamic with ``--at step_bound=100p``
+   * - T2 LVS schematic
+     - spice/bursthold.spice carried wire estimates and well junctions,
+       which LVS refuses.
+     - serious
+     - spice/bursthold.spice is connectivity only. benches/analog_loads.inc
+       holds the wire estimates and the well junctions, and the fixtures
+       place them on the inner nets by hierarchical name.
+     - every macro and chain bench
+   * - n1 lock
+     - the device-voltage row now records its attempts as out of reach, and
+       the lock holds macro.limits.toml.
+     - minor
+     - the lock is copied again, macro.limits.toml with it; no configuration
+       includes it until the macro is drawn.
+     - signoff's lock check
+   * - n7 output routes
+     - the 30 fF output-route estimates inside bh_follower's schematic left
+       with its drawing.
+     - minor
+     - benches/analog_loads.inc and the follower's block benches carry them,
+       with the follower well's junction (48 fF a side from the drawn
+       38.74 um by 6.80 um well, which the kit's junction model gives as 44.8
+       to 51.5 fF over the output's range).
+     - every macro and chain bench, follower_step
+   * - n8 one follower
+     - bh_follower held both followers, 143 um apart.
+     - minor
+     - bh_follower is one follower (vdd vss in out vbp), placed twice.
+     - layout/bh_follower.py, LVS in signoff/core.toml
+   * - E1 extracted fingers
+     - Magic writes each finger as a device. The drawn cells became 431 PSP
+       instances for about 100, and a chain bench ran over five times
+       longer. Eight separate fingers carry 38% more gate capacitance than
+       one eight-finger device, because the kit divides the outer fringe by
+       ng.
+     - serious
+     - layout/reduce.py merges parallel fingers of the extraction into one
+       device each, with summed width, fingers, areas and perimeters, and
+       the configurations simulate that netlist as each cell's
+       ``extracted``.
+     - finger_caps (work/finger_caps.sp), tests/test_reduce.py, signoff's
+       pex check

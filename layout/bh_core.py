@@ -1,30 +1,12 @@
-import atexit
 import os
 import re
-import shutil
 import sys
-import tempfile
 
 import klayout.db as db
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
-# the kit's PCell library writes and deletes fixed file names in the temporary folder while
-# it loads, so two runs at once collide there: this process gets a folder of its own
-tempfile.tempdir = tempfile.mkdtemp(prefix="bh_core_kit_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+from drawing import Drawing
 
 NETLIST = "build/cells/bh_core.spice"
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "pSD": (14, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0),
-}
-PIN = {"Metal3": (30, 2), "TopMetal1": (126, 2)}
-TEXT = {"Metal3": (30, 25), "TopMetal1": (126, 25)}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 GRID = 0.005
 SLOT = 0.6
@@ -131,41 +113,29 @@ class Half:
 
     def __init__(self, devices):
         self.devices = devices
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.cells = {}
+        self.drawing = Drawing()
+        self.layout = self.drawing.layout
+        self.index = self.drawing.index
         self.cell = self.layout.create_cell("bh_core_half")
         self.columns = []
 
     def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None or cell.bbox().empty():
-                raise SystemExit("PCell %s %s drew nothing" % (name, params))
-            self.cells[key] = cell
-        return self.cells[key]
+        return self.drawing.pcell(name, **params)
 
     def device(self, role):
         return self.devices[role + "_p"]
 
     def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.drawing.box(self.cell, layer, x0, y0, x1, y1)
 
     def place(self, cell, x, y):
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        self.drawing.place(self.cell, cell, x, y)
 
     def extent(self, cell, layer, x=0.0, y=0.0):
         return cell.dbbox_per_layer(self.index[layer]).moved(db.DVector(x, y))
 
     def via(self, x, y, bottom, top):
-        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
-
-        # the stack's landing pads alone are under the minimum metal area
-        first = STACK.index(bottom) + 1 if bottom in STACK else 0
-        for layer in STACK[first:STACK.index(top)]:
-            self.box(layer, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+        self.drawing.via(self.cell, x, y, bottom, top)
 
     def mos(self, x0, kind, size, stripes, gates, bars, buses):
         cell = self.pcell(kind, w=text_um(size["w"]), l=text_um(size["l"]), ng=str(size["ng"]))
@@ -423,15 +393,13 @@ def main():
     top.insert(db.DCellInstArray(half.cell.cell_index(), db.DTrans(db.DTrans.R0, db.DVector(0, 0))))
 
     def box(layer, x0, y0, x1, y1):
-        top.shapes(half.index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        half.drawing.box(top, layer, x0, y0, x1, y1)
 
     def via(x, y):
-        cell = half.pcell("via_stack", b_layer="Metal3", t_layer="Metal4", vn_columns=1, vn_rows=1)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        half.drawing.place(top, half.pcell("via_stack", b_layer="Metal3", t_layer="Metal4", vn_columns=1, vn_rows=1), x, y)
 
     def label(layer, net, x, y):
-        top.shapes(layout.layer(*PIN[layer])).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        top.shapes(layout.layer(*TEXT[layer])).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+        half.drawing.label(top, layer, net, x, y)
 
     # supplies and phases enter from the top, through the centre
     top_edge = plan["top"] + 1.0

@@ -10,8 +10,8 @@ from .data import MeasureError, main, report
 
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
 GROUND = {"0", "gnd", "vss!", "gnd!"}
-MACRO_BLOCKS = {"core": "xdut.xanalog.xcore", "follower": "xdut.xanalog.xfollower", "bias": "xdut.xanalog.xbias",
-                "clkgen": "xdut.xanalog.xclk", "seq": "xdut.xseq"}
+MACRO_BLOCKS = {"core": "xdut.xanalog.xcore", "follower": "xdut.xanalog.xfollower_p,xdut.xanalog.xfollower_n",
+                "bias": "xdut.xanalog.xbias", "clkgen": "xdut.xanalog.xclk", "seq": "xdut.xseq"}
 
 
 def read_raw(path):
@@ -174,10 +174,11 @@ def scan(raw, deck, limit, off_volts, after=0.0):
 
 
 def block_worst(peaks, blocks):
-    """{block: (peak, device, pair)} over the devices under each block's instance path."""
+    """{block: (peak, device, pair)} over the devices under each block's instance paths, separated by commas."""
     found = {}
     for block, path in blocks.items():
-        inside = [(peak, name, pair) for name, pair, peak, _ in peaks if name.startswith(path.lower() + ".")]
+        prefixes = tuple(one.lower() + "." for one in path.split(","))
+        inside = [(peak, name, pair) for name, pair, peak, _ in peaks if name.startswith(prefixes)]
         if not inside:
             raise MeasureError(f"no device under {path} for block {block}")
         found[block] = max(inside)
@@ -200,7 +201,7 @@ def run():
     parser.add_argument("--after", type=float, default=0.0, help="ignore the power-up before this time (s)")
     parser.add_argument("--name", default="vmax_v")
     parser.add_argument("--block", type=block_option, action="append",
-                        help="NAME=PATH, a block whose worst is printed as vmax_NAME_v (default: the macro's blocks)")
+                        help="NAME=PATH[,PATH], a block whose worst is printed as vmax_NAME_v (default: the macro's blocks)")
     parser.add_argument("--save-for", metavar="DECK", help="print the .save cards that a run of DECK needs, and stop")
     args = parser.parse_args()
     if args.save_for:

@@ -65,7 +65,7 @@ def test_worst_sample_under_a_max_is_the_largest(tmp_path, order):
     table = rows(sheet)
     assert table["power"][3] == "0.9"
     assert table["power"][7] == "met on the schematic"
-    assert table["power"][6] == "schematic, core extracted"
+    assert table["power"][6] == "drawn cells extracted"
 
 
 @pytest.mark.parametrize("order", [(70, 59), (59, 70)])

@@ -37,6 +37,14 @@ def test_each_block_gets_its_own_worst(tmp_path):
     assert worst["two"][0] == pytest.approx(1.35) and worst["two"][1].startswith("x2.")
 
 
+def test_block_over_two_instances_takes_the_worse_in_either_order(tmp_path):
+    for first, second in ((1.40, 1.35), (1.35, 1.40)):
+        raw, deck = two_legs(tmp_path, first, second)
+        worst = stress.block_worst(stress.device_peaks(raw, deck, 1.32, 0.3), {"pair": "x1,x2", "one": "x1"})
+        assert worst["pair"][0] == pytest.approx(1.40)
+        assert worst["one"][0] == pytest.approx(first)
+
+
 def test_block_path_is_a_whole_instance_name(tmp_path):
     # x1 must not take in the devices of a sibling called x10
     deck = tmp_path / "case.sp"
@@ -58,7 +66,8 @@ def test_command_prints_every_block_beside_the_whole(tmp_path):
 
 
 def test_default_blocks_are_the_macro_instances():
-    assert stress.MACRO_BLOCKS == {"core": "xdut.xanalog.xcore", "follower": "xdut.xanalog.xfollower",
+    assert stress.MACRO_BLOCKS == {"core": "xdut.xanalog.xcore",
+                                   "follower": "xdut.xanalog.xfollower_p,xdut.xanalog.xfollower_n",
                                    "bias": "xdut.xanalog.xbias", "clkgen": "xdut.xanalog.xclk", "seq": "xdut.xseq"}
 
 

@@ -11,8 +11,11 @@ bursthold model: the two .noise runs of the noise bench, at the corner's own tem
 
 * At -40 C the operating point at full supply ends in NaN with the configuration's 100 Gohm shunts.
 * 3 Gohm shunts find it, on the design and with the boost capacitor fault, where 10 Gohm failed on the
-* fault. They raise the total at typical from 143.07 to 143.40 uV.
-.options rshunt=3e9
+* fault. They raise the total at typical from 143.07 to 143.40 uV. With the cells drawn, the hold
+* operating point of the fault at slow still ended in NaN, so the first Newton iteration is skipped
+* and gmin stepping starts at once; every corner, with and without the fault, then converges and the
+* totals move by less than 1 ppm.
+.options rshunt=3e9 noopiter
 
 * supply
 vdd vdd 0 {vdd}
@@ -35,6 +38,7 @@ rin_n source_n in_n 50
 xdut vdd 0 in_p in_n clk run bias_on out_p out_n bh_analog
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u m=1
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u m=1
+.include @ROOT@/benches/chain_loads.inc
 
 * held level for the operating point
 * A held node has no DC path, and leakage alone would float it up to 0.65 V and starve the current source.

@@ -1,4 +1,5 @@
 bursthold model: reference start from enable into the follower pair
+.include @ROOT@/benches/wells.inc
 * start_ns runs from the enable edge at the cell until the follower supply current stays within 2% of its value over 900 to 1000 ns
 
 .include @HEADER@
@@ -21,9 +22,13 @@ rhold_n hold_source_n hn 50
 
 * reference, follower and next stage
 xbias vdd_bias 0 en vbp bh_bias
-xfollower vdd_follower 0 hp hn out_p out_n vbp bh_follower
+xfollower_p vdd_follower 0 hp out_p vbp bh_follower
+xfollower_n vdd_follower 0 hn out_n vbp bh_follower
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u m=1
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u m=1
+xroute_p out_p 0 cparasitic c=30f
+xroute_n out_n 0 cparasitic c=30f
+xfollower_wells out_p out_n 0 bh_follower_wells
 
 .control
 tran 100p 1u

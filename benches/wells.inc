@@ -10,3 +10,12 @@
 xwell_p top_p vss cparasitic c={well_cap}
 xwell_n top_n vss cparasitic c={well_cap}
 .ends bh_core_wells
+
+* follower n-wells on each output, 38.74 um by 6.80 um as drawn (layout/bh_follower.py
+* prints it): 44.8 to 51.5 fF over the outputs' 0.37 to 0.88 V by the same junction model.
+* A fixed 48 fF (0.6 V of reverse bias) stands for it, because every sample is read once the
+* output has settled, and the kit's ddnwpsub in its place stopped an operating point.
+.subckt bh_follower_wells out_p out_n vss well_cap=48f
+xwell_p out_p vss cparasitic c={well_cap}
+xwell_n out_n vss cparasitic c={well_cap}
+.ends bh_follower_wells

@@ -25,35 +25,40 @@ wake-up.
 
 ## Results
 
-bh_core is simulated from its extracted layout (capacitance only) in every
-bench, and the other blocks from their xschem schematics, the sequencer as the
-kit's standard-cell transistors. The figures below come from `signoff sim
-signoff/bursthold.toml BENCH --corner typical,slow,fast -j 4` on this design,
-and the feedthrough row with the record as kept (doc/notes/feedthrough-record-start.md).
-Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case
-passives) and fast (ff, 1.32 V, 85 C, best-case passives). The datasheet
-(doc/datasheet.md) gives every row with the run that made it.
+The four analog leaf cells are drawn, and every bench simulates them from
+their extracted layouts (capacitance only, with each group of parallel fingers
+merged into one device, doc/notes/extraction-parallel-fingers.md). The
+sequencer is simulated as the kit's standard-cell transistors, and the wires
+between the blocks are estimates (benches/analog_loads.inc). The figures below
+come from `signoff run signoff/bursthold.toml` on this design, the feedthrough
+row's worst over its six mismatch samples. Corners are typical (tt, 1.20 V,
+27 C), slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
+85 C, best-case passives). The datasheet (doc/datasheet.md) gives every row
+with the run that made it.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.06 | 76.20 | 72.26 | met |
-| third harmonic, same record (dBc) | printed | -77.06 | -76.20 | -72.26 | |
-| second harmonic, same record (dBc) | printed | -116.6 | -115.9 | -123.7 | |
-| output noise at 85 C, estimate (uV rms) | at most 180 | 157.3 | 150.1 | 166.0 | met |
-| hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -87.95 | -88.71 | -87.05 | met |
-| hold step from its line (mV) | at most 0.5 | 0.0003 | 0.071 | 0.034 | met |
-| droop over the hold (mV) | printed | 0.025 | 0.047 | 0.097 | |
+| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.15 | 76.14 | 72.49 | met |
+| third harmonic, same record (dBc) | printed | -77.15 | -76.14 | -72.49 | |
+| second harmonic, same record (dBc) | printed | -114.1 | -112.6 | -129.1 | |
+| output noise at 85 C, estimate (uV rms) | at most 180 | 153.5 | 146.5 | 161.8 | met |
+| hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -87.84 | -88.62 | -86.91 | met |
+| hold step from its line (mV) | at most 0.5 | 0.0010 | 0.092 | 0.039 | met |
+| droop over the hold (mV) | printed | 0.015 | 0.034 | 0.092 | |
 | wake-up to 1 mV (ns) | at most 1000 | 580 | 580 | 580 | met |
-| power-down current (uA) | at most 2, fast only | 0.031 | 0.007 | 0.94 | met |
-| power (mW) | at most 1.6, typical only | 0.57 | 0.35 | 0.96 | met |
-| largest device voltage (V) | at most 1.32 | 1.514 | 1.567 | 1.563 | not met |
-| reference start (ns) | at most 400 | 174 | 250 | 128 | met |
-| function, 32-sample sine fit (mV) | at most 4 | 0.055 | 0.057 | 0.102 | met |
+| power-down current (uA) | at most 2, fast only | | | 0.91 | met |
+| power (mW) | at most 1.6, typical only | 0.565 | 0.349 | 0.949 | met |
+| largest device voltage (V) | at most 1.32 | 1.516 | 1.567 | 1.563 | not met, out of reach |
+| reference start (ns) | at most 400 | 177.5 | 248.1 | 132.9 | met |
+| function, 32-sample sine fit (mV) | at most 4 | 0.052 | 0.054 | 0.101 | met |
 
 The function record is the proof that the whole circuit works: the macro with
-every analog block as transistors and the sequencer as kit cells wakes from
-enable and tracks and holds a full-scale sine at each corner. The dynamic record
-runs the same circuit, because the SFDR row reads the macro at its pins.
+every analog block as extracted transistors and the sequencer as kit cells
+wakes from enable and tracks and holds a full-scale sine at each corner. The
+dynamic record runs the same circuit, because the SFDR row reads the macro at
+its pins. The third harmonic sets the SFDR at every corner. At slow and
+typical it comes from the follower's static transfer curve, and at fast the
+sampling instant moves with the input as well (doc/notes/sfdr-slow-corner.md).
 
 The noise row is an estimate, because ngspice has no periodic noise analysis.
 It adds the sampled noise, from .noise at the hold nodes in track, to the
@@ -61,41 +66,65 @@ follower's noise, from .noise at the outputs in hold, each integrated from
 100 kHz to 20 GHz.
 
 The largest device voltage comes from the sequencer's kit cells, whose stacked
-inner nodes float. The project's own blocks reach, at typical, slow and fast:
+inner nodes float. Its three recorded attempts make it out of reach, so it is
+printed as unmet and may stand at a release. The project's own blocks reach,
+at typical, slow and fast:
 
-| block | typical (V) | slow (V) | fast (V) | own row at 1.32 V |
-|---|---|---|---|---|
-| bh_core | 1.240 | 1.209 | 1.349 | not met at fast |
-| bh_follower | 1.112 | 1.038 | 1.278 | met |
-| bh_bias | 1.216 | 1.162 | 1.332 | not met at fast |
-| bh_clkgen | 1.297 | 1.266 | 1.400 | not met at fast |
-| bh_seq (kit cells) | 1.514 | 1.567 | 1.563 | |
+| block | typical (V) | slow (V) | fast (V) | worst device | own row at 1.32 V |
+|---|---|---|---|---|---|
+| bh_core | 1.230 | 1.190 | 1.342 | Mreset, gate to drain | not met at fast |
+| bh_follower | 1.101 | 0.996 | 1.277 | MB | met |
+| bh_bias | 1.221 | 1.166 | 1.346 | MS1, MS3 | not met at fast |
+| bh_clkgen | 1.288 | 1.253 | 1.392 | MNlatch1b, drain to source | not met at fast |
+| bh_seq (kit cells) | 1.516 | 1.567 | 1.563 | dfrbpq_1 reset stacks | |
 
 What remains at fast is edge overshoot at the 1.32 V supply. Each remaining
 mechanism has three recorded attempts in doc/notes/ (stress-kit-cell-stacks,
 stress-edge-overshoot, clkgen-overshoot, stress-bias-enables), and each row that
-is not met is in `signoff/pending` with its best figure.
+is not met is in `signoff/pending` with its figure.
 
-### The drawn core
+### The drawn cells
 
-bh_core measures 179.2 um by 77.3 um (13 860 um2). The kit's KLayout DRC finds
-no error and netgen LVS matches (`signoff run signoff/core.toml`). The core alone,
-extracted and loaded by bh_follower with its 1 pF per side, gives 76.9 dBc at
-typical, 75.9 at slow and 71.9 at fast (core_dynamic). Each hold node sees its
-two inputs within 0.091 fF of each other (delta_cds_ff, twin 0.082 fF).
+Each analog leaf cell is drawn by a short KLayout script that reads its sizes
+and nets from the cell's xschem netlist and places the kit's PCells
+(layout/bh_core.py, bh_follower.py, bh_bias.py and bh_clkgen.py, sharing
+layout/drawing.py). The kit's KLayout DRC finds no error in any of them and
+netgen LVS matches each (`signoff run signoff/core.toml`).
+
+| cell | width (um) | height (um) | area (um2) | matching |
+|---|---|---|---|---|
+| bh_core | 179.2 | 77.3 | 13 860 | halves mirrored, each switch interleaved finger by finger with the dummy on its hold node |
+| bh_follower | 39.4 | 41.2 | 1 623 | placed twice, mirrored, one beside each hold capacitor; MF in its own n-well on its source |
+| bh_bias | 91.0 | 39.2 | 3 561 | the 1:4 pair as one row with a dummy at each end, R1 between two dummy segments |
+| bh_clkgen | 46.0 | 18.9 | 870 | the two phases mirrored about the centre line, the phases leaving at 1 um pitch at the bottom |
+
+signoff/core.toml holds one row on each drawn cell, every bench on extracted
+cells:
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| core_sfdr, the core alone loaded by the followers (dBc) | at least 60 | 77.06 | 75.96 | 71.95 | met |
+| follower_settle, 0.8 V step to 0.1 mV (ns) | at most 12 | 5.32 | 7.68 | 3.68 | met |
+| reference_start (ns) | at most 400 | 177.5 | 248.1 | 132.9 | met |
+| clkgen_nonoverlap, hold entry (ps) | 150 to 600 | 278.9 | 383.0 | 198.0 | met |
+| clkgen_nonoverlap_track, track entry (ps) | 150 to 600 | 297.3 | 409.0 | 210.6 | met |
+
+Each hold node sees its two inputs within 0.091 fF of each other (delta_cds_ff
+of core_dynamic, twin 0.082 fF). The boost n-wells on the core's top plates
+(11.8 fF each) and the follower n-wells on the outputs (48 fF each) are
+junctions that neither the MOS model nor the extraction carries, so the bench
+fixtures add them (benches/wells.inc). `make layout-rules` measures LU.b and the
+wide-metal spacing rules on each GDS, and `make layout-png` draws the pictures.
 
 ![bh_core layout](doc/bh_core_layout.png)
 
-Only bh_core is drawn. layout/bh_core.py, run with KLayout's Python by `make
-layout`, reads the sizes and nets from build/cells/bh_core.spice and places the
-kit's PCells (nmos, pmos, cmim, ptap1, ntap1, via_stack). One half is drawn and
-placed twice, mirrored. Each switch is interleaved finger by finger with the
-dummy that shares its hold node. The hold capacitors sit at the outer sides
-with nothing routed over them, and the boost loop sits beside its switch. A
-ptap1 row and well rings tie the substrate. Supplies and phases enter at the
-top centre and the inputs at the bottom, and hp and hn are labelled on the hold
-capacitors' top plates. `make layout-rules` measures LU.b and the wide-metal
-spacing rules on the GDS, and `make layout-png` draws the picture.
+| bh_follower | bh_bias | bh_clkgen |
+|---|---|---|
+| ![bh_follower layout](doc/bh_follower_layout.png) | ![bh_bias layout](doc/bh_bias_layout.png) | ![bh_clkgen layout](doc/bh_clkgen_layout.png) |
+
+The macro itself is not drawn yet: spice/bursthold.spice is its connectivity
+over the leaf cells and the sequencer, which is the schematic that its layout
+will be checked against.
 
 ### The sequencer
 
@@ -129,13 +158,14 @@ fits its parameters at each corner from block benches on the chain: a DC
 staircase, a full-scale sine at bin 31 of 64, a step in track, the two .noise
 runs and the reference's start. It then compares the model, with its noise
 off, against its own 128-sample transistor record at bin 61, which it was not
-fitted on. From `make model-bench` (doc/notes/model-bench.md):
+fitted on. From `signoff run signoff/bursthold.toml` (doc/notes/model-bench.md
+has the fitted parameters):
 
 | figure | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| model against transistors, 128 samples (dB) | at most 3 | 0.77 | 1.05 | 0.96 | met |
-| model SFDR, 4096 samples, bin 1951, noise on (dBc) | at least 60 | 78.41 | 77.91 | 73.73 | met |
-| model SNDR, same record (dB) | printed | 65.34 | 66.78 | 63.80 | |
+| model against transistors, 128 samples (dB) | at most 3 | 0.81 | 0.90 | 0.57 | met |
+| model SFDR, 4096 samples, bin 1951, noise on (dBc) | at least 60 | 78.39 | 77.84 | 73.37 | met |
+| model SNDR, same record (dB) | printed | 65.55 | 66.97 | 63.96 | |
 
 Icarus and Verilator give the same 128 samples. The spectra at each corner,
 model and transistors, are in doc/spectrum_typical.png, doc/spectrum_slow.png
@@ -167,10 +197,10 @@ The main job runs the whole macro at the typical corner:
 make dynamic
 ```
 
-It builds the cells, the sequencer and the core's layout, then runs the
-function record, whose figures come within about 4 minutes of one core, and
-then the dynamic record (128 held samples of a full-scale 19.0625 MHz tone at
-40 MS/s), which takes about 11 minutes more.
+It builds the cells, the sequencer, the four layouts and their extracted
+netlists, then runs the function record, whose figures come within about
+4 minutes of one core, and then the dynamic record (128 held samples of a
+full-scale 19.0625 MHz tone at 40 MS/s), which takes about 11 minutes more.
 
 The tests of the measurement code and of the layout rules:
 
@@ -180,10 +210,10 @@ make test
 
 Both commands install the Python packages that the project imports
 (requirements.txt) and make xschem's folder under HOME. `make signoff` runs the
-whole sign-off of the macro and of the drawn core, `make datasheet` writes the
-datasheet's results table from those two runs, and `.ci/run` does what CI does: it builds
-everything, runs the tests and the layout rules, and runs signoff/bursthold.toml
-and signoff/core.toml together.
+whole sign-off of the macro and of the drawn cells, `make datasheet` writes the
+datasheet's results table from those two runs, and `.ci/run` does what CI does:
+it builds everything, runs the tests and the layout rules, and runs every
+configuration in signoff/ together.
 
 ## Requirements
 
@@ -193,9 +223,9 @@ and signoff/core.toml together.
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | Yosys with read_slang | the sequencer, mapped to sg13g2_stdcell |
-| KLayout, with its Python module in $PYTHON_EXE | the core's layout script, its picture, the own layout rules and the flow's GDS merge |
+| KLayout, with its Python module in $PYTHON_EXE | the layout scripts, their pictures, the own layout rules and the flow's GDS merge |
 | OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME (platform ihp-sg13g2) | the sequencer's flow (`make seq-flow`, bench seq_flow) |
-| Magic and netgen | extraction and LVS, run by signoff |
+| Magic and netgen | extraction and LVS, run by signoff (`signoff extract` in the build, for the merged netlists) |
 | Icarus Verilog and Verilator | the model and the sequencer's benches |
 | Python 3 | measurements and their tests; `make setup` installs NumPy, pytest, Matplotlib and the klayout module from requirements.txt |
 | IHP SG13G2 PDK under $PDK_ROOT | models, cells, PCells, xschem symbols and the DRC deck |
@@ -206,31 +236,43 @@ that failed is on the pending list.
 
 ## Simulation time
 
-The benches run one ngspice thread each. Times are the wall time of one run
-with eight runs sharing the eight cores of this machine, from `signoff sim
-signoff/bursthold.toml BENCH --corner typical,slow,fast -j 4` and the stress
-and feedthrough runs named in their notes.
+The benches run one ngspice thread each, and .ci/run starts every
+configuration at once on the eight cores. Minutes are the wall time of each
+run of the last whole sign-off (`signoff run signoff/bursthold.toml` and
+`signoff run signoff/core.toml` together, with nothing else on the machine),
+taken from the times at which each run's files were written. With eight runs
+sharing eight cores, a run's wall time is close to its CPU time.
 
-| bench | circuit | simulated | minutes a run |
-|---|---|---|---|
-| dynamic | macro | 3.96 us | 9.4 to 10.7 |
-| function | macro | 1.56 us | 3.5 to 4.0 |
-| wakeup | macro | 1.51 us | 3.1 to 3.3 |
-| stress | macro | 2.5 us | 5.0 to 5.7 |
-| pdown | macro | 0.5 us | 0.3 |
-| feedthrough | chain | 1.295 us | 0.8 to 1.0 a mismatch sample, 6 a corner |
-| hold_step | chain | 1.85 us | 2.0 |
-| noise | chain | operating points and .noise | seconds |
-| startup | bh_bias into bh_follower | 1 us | seconds |
-| model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 5.2 to 6.0 a corner (doc/notes/model-bench.md) |
-| seq_sim | RTL in Icarus and Verilator | | 0.3 (`bash hdl/seq_sim.sh`, 20 s) |
-| seq_flow | the sequencer through OpenROAD | | about 1.3 (doc/notes/seq-flow.md) |
+| configuration | bench | circuit | simulated | runs | minutes a run | CPU minutes |
+|---|---|---|---|---|---|---|
+| bursthold | dynamic | macro | 3.96 us | 3 | 10.4 to 11.9 | 33.5 |
+| bursthold | function | macro | 1.56 us | 3 | 3.2 to 3.5 | 9.9 |
+| bursthold | wakeup | macro | 1.51 us | 3 | 3.3 to 3.8 | 10.6 |
+| bursthold | stress | macro | 2.5 us | 3 | 5.0 to 5.7 | 16.3 |
+| bursthold | pdown | macro | 0.5 us | 1 | 0.4 | 0.4 |
+| bursthold | feedthrough | chain | 1.295 us | 18 | 0.9 to 1.5 | 21.3 |
+| bursthold | hold_step | chain | 1.85 us | 3 | 1.8 | 5.4 |
+| bursthold | noise | chain | operating points and .noise | 3 | 0.1 | 0.3 |
+| bursthold | startup | bh_bias into bh_follower | 1 us | 3 | seconds | 0.1 |
+| bursthold | model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 3 | 3.4 to 3.7 | 10.6 |
+| bursthold | seq_sim | RTL in Icarus and Verilator | | 1 | 0.2 | 0.2 |
+| bursthold | seq_flow | the sequencer through OpenROAD | | 1 | 0.9 | 0.9 |
+| bursthold | faults | feedthrough (18 runs) and model (3) again on faulted copies, seq_sim | | | | about 35 |
+| core | core_dynamic | extracted core, followers and bias | 3.4 us | 3 | 2.2 to 2.4 | 7.2 |
+| core | follower_step, startup, clkgen_edges | drawn cells | up to 1 us | 9 | seconds | 1.7 |
+| core | drc, lvs, pex, the layout fault | four cells | | | | under 1 |
 
-The macro decks save only the vectors that they read, and bound their time step
-no tighter than their figures need (doc/notes/bench-run-time.md and
-doc/notes/stress-run-time.md). Most of a macro bench's time goes into the
-sequencer's kit cells (464 of the macro's 554 PSP instances), which is why the
-chain benches leave them out.
+bursthold's benches take about 110 CPU minutes and its faults about 35, and
+core's about 10, so a whole CI run is about 160 CPU minutes. bursthold's spec
+stage took 15.5 minutes and its faults 8.4 more, and the dynamic runs at
+11.9 minutes are the longest. The macro decks save only the vectors that they
+read, and bound their time step no tighter than their figures need
+(doc/notes/bench-run-time.md and doc/notes/stress-run-time.md). Most of a macro
+bench's time goes into the sequencer's kit cells (464 of the macro's 561 PSP
+instances), which is why the chain benches leave them out. The drawn cells
+cost little, because their extracted netlists merge parallel fingers
+(doc/notes/extraction-parallel-fingers.md); Magic's netlists, with every
+finger a device, made a chain bench over five times slower.
 
 `.ci/run` prints its own wall time at the end.
 
@@ -239,13 +281,14 @@ chain benches leave them out.
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells and symbols, and the generated sequencer netlist |
-| layout/ | the core's layout script, its picture and the own layout rules |
+| layout/ | the leaf cells' layout scripts, the extraction's finger merge and the own layout rules |
 | spice/ | the macro over the leaf cells |
 | hdl/ | the wake-up sequencer, the real-number model and their testbenches |
 | model/ | the model bench: block decks, fits and the spectra plots |
 | flow/ | synthesis of the sequencer to kit cells, and its OpenROAD flow |
 | benches/ | ngspice decks |
 | measure/ | FFT, fits, settling and the device-voltage scan |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| work/ | design-work configurations and decks outside CI (crossings, trial netlists, block studies) |
 | tests/ | tests of the measurements, their cases and the planted faults |
 | doc/ | datasheet and its generator, design review, design notes, mismatch and crossings tables, plots and their script |

@@ -40,3 +40,37 @@ f069b29 and the present ones, each with
 No figure moved by more than 0.03 dB or 0.94 %. The dynamic bench's
 source_vsd_mv moved from a .meas expression, which needs a node that is not
 saved, into its .control block. It was not part of the comparison.
+
+## The dynamic bench's step bound at each corner
+
+The bound of 250 ps was chosen on the first cut at slow, above, where the third
+harmonic was 14 dB larger. The review of the drawn core reported that at slow a 20 ps bound moved the SFDR from
+76.20 to 76.82 dBc and the second harmonic from -115.9 to -97.3 dBc, on the
+circuit as it stood before the follower, bias and clock generator were drawn.
+That run was not repeated here. Runs at other bounds, with `--at step_bound=`
+on benches/dynamic.sp:
+
+| circuit | corner | 250 ps | 100 ps | 50 ps |
+|---|---|---|---|---|
+| before the drawing, SFDR (dBc) | slow | 76.20 | 75.98 | 75.96 |
+| before the drawing, second harmonic (dBc) | slow | -115.9 | -107.8 | -115.7 |
+| every cell drawn, SFDR (dBc) | typical | 77.15 | 77.23 | |
+| every cell drawn, SFDR (dBc) | slow | 76.14 | 76.70 | |
+| every cell drawn, SFDR (dBc) | fast | 72.49 | 72.62 | |
+| every cell drawn, second harmonic (dBc) | typical | -114.1 | -115.7 | |
+| every cell drawn, second harmonic (dBc) | slow | -112.6 | -121.9 | |
+| every cell drawn, second harmonic (dBc) | fast | -129.1 | -112.7 | |
+| every cell drawn, power (mW) | typical | 0.5647 | 0.5647 | |
+
+At typical and fast the SFDR moves by less than 0.2 dB with the bound. At slow
+it moves by up to 0.6 dB between bounds, with no trend from 250 to 20 ps, so
+the slow corner's SFDR holds to about 0.6 dB. The second harmonic moves by up
+to 18 dB, between -97 and -129 dBc. Without mismatch it is the simulator's, not
+the circuit's. With mismatch (doc/mismatch.md) it reads -85 to -95 dBc, within
+about 10 dB of that spread, so those figures hold to a few dB. The 100 ps runs
+took about as long as the 250 ps ones (10.6 to 11.9 minutes). The bound stays
+at 250 ps, because the rows' figures hold there as well as at 100 ps.
+
+Runs: `signoff sim signoff/bursthold.toml dynamic --corner CORNER --at step_bound=100p`
+(and 50p), and the 250 ps figures of `signoff run signoff/bursthold.toml`. The
+20 ps runs at typical and fast stopped at signoff's 30-minute limit.

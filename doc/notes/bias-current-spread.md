@@ -32,5 +32,5 @@ settles a full-scale differential step to 0.1 mV in 7.3 ns of the 12.5 ns hold.
 
 ## Runs
 
-- `signoff sim signoff/blocks.toml startup --corner typical,slow,fast --out build/work/stress/startup`: ifollower_ua, vsg_mv and start_ns.
-- `signoff sim signoff/blocks.toml follower_step --corner typical,slow,fast --out build/work/stress/follower_step`: diff_settle_ns (hp from 0 to 0.4 V and hn from 0.4 to 0 V through 50 ohm).
+- `signoff sim work/blocks.toml startup --corner typical,slow,fast --out build/work/stress/startup`: ifollower_ua, vsg_mv and start_ns.
+- `signoff sim work/blocks.toml follower_step --corner typical,slow,fast --out build/work/stress/follower_step`: diff_settle_ns (hp from 0 to 0.4 V and hn from 0.4 to 0 V through 50 ohm).

@@ -36,6 +36,6 @@ leaks more, so they were the worst devices to leave in that state.
 
 ## Runs
 
-- `signoff sim signoff/blocks.toml bias_pdown --corner typical,slow,fast --out build/work/stress/bias_pdown`: idd_na, the reference alone with en low, from a transient.
-- the cell before those changes: `sed -e 's/^XMF nf en /XMF nf en_dd /' -e '/^XMS4 /d' -e 's/^\(XMI4 .*\) w=0.5u l=0.13u/\1 w=0.15u l=1u/' build/cells/bh_bias.spice > build/work/stress/trial/bias_previous.spice`, then `signoff sim signoff/stress_blocks.toml bias_pdown -D bias=build/work/stress/trial/bias_previous.spice --corner fast`.
+- `signoff sim work/blocks.toml bias_pdown --corner typical,slow,fast --out build/work/stress/bias_pdown`: idd_na, the reference alone with en low, from a transient.
+- the cell before those changes: `sed -e 's/^XMF nf en /XMF nf en_dd /' -e '/^XMS4 /d' -e 's/^\(XMI4 .*\) w=0.5u l=0.13u/\1 w=0.15u l=1u/' build/cells/bh_bias.spice > build/work/stress/trial/bias_previous.spice`, then `signoff sim work/stress_blocks.toml bias_pdown -D bias=build/work/stress/trial/bias_previous.spice --corner fast`.
 - `signoff sim signoff/bursthold.toml pdown --corner fast --out build/work/stress/pdown_fast`: idd_ua of the whole macro.

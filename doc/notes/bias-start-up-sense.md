@@ -33,4 +33,4 @@ devices and CS, so a weak one is enough.
 
 ## Runs
 
-- `signoff sim signoff/blocks.toml startup --corner typical,slow,fast --out build/work/stress/startup`, which prints sense_mv and start_ns.
+- `signoff sim work/blocks.toml startup --corner typical,slow,fast --out build/work/stress/startup`, which prints sense_mv and start_ns.

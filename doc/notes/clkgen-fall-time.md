@@ -28,5 +28,5 @@ window (at least 150 ps at the fast corner, at most 0.6 ns at the slow).
 
 ## Runs
 
-- `signoff sim signoff/blocks.toml clkgen_edges --corner typical,slow,fast --out build/work/stress/clkgen_edges`: ph1_fall_ps and nonoverlap_ps, with the switch pair's schematic as the load.
-- the first sizing: `sed -e 's/^\(XMN\(drv\|cdrv\)[12] .*\) w=12.0u/\1 w=8.0u/' -e 's/^\(XMP\(drv\|cdrv\)[12] .*\) w=24.0u/\1 w=16.0u/' -e 's/^\(XMN\(mid\|cmid\)[12] .*\) w=2.5u/\1 w=3.0u/' -e 's/^\(XMP\(mid\|cmid\)[12] .*\) w=5.0u/\1 w=6.0u/' build/cells/bh_clkgen.spice > build/work/stress/trial/clkgen_drv8.spice`, then `signoff sim signoff/stress_blocks.toml clkgen_edges -D clkgen=build/work/stress/trial/clkgen_drv8.spice --corner slow`.
+- `signoff sim work/blocks.toml clkgen_edges --corner typical,slow,fast --out build/work/stress/clkgen_edges`: ph1_fall_ps and nonoverlap_ps, with the switch pair's schematic as the load.
+- the first sizing: `sed -e 's/^\(XMN\(drv\|cdrv\)[12] .*\) w=12.0u/\1 w=8.0u/' -e 's/^\(XMP\(drv\|cdrv\)[12] .*\) w=24.0u/\1 w=16.0u/' -e 's/^\(XMN\(mid\|cmid\)[12] .*\) w=2.5u/\1 w=3.0u/' -e 's/^\(XMP\(mid\|cmid\)[12] .*\) w=5.0u/\1 w=6.0u/' build/cells/bh_clkgen.spice > build/work/stress/trial/clkgen_drv8.spice`, then `signoff sim work/stress_blocks.toml clkgen_edges -D clkgen=build/work/stress/trial/clkgen_drv8.spice --corner slow`.

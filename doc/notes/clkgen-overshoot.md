@@ -35,6 +35,6 @@ the stress bench lists it with its device and duration.
 
 ## Runs
 
-- as kept: `signoff sim signoff/stress_blocks.toml stress_clkgen --corner fast` (vmax_core_v) and `signoff sim signoff/stress_blocks.toml clkgen_edges --corner slow` (ph1_fall_ps).
+- as kept: `signoff sim work/stress_blocks.toml stress_clkgen --corner fast` (vmax_core_v) and `signoff sim work/stress_blocks.toml clkgen_edges --corner slow` (ph1_fall_ps).
 - 3/6 um: `sed 's/^\(XMN\(mid\|cmid\)[12] .*\) w=2.5u/\1 w=3.0u/; s/^\(XMP\(mid\|cmid\)[12] .*\) w=5.0u/\1 w=6.0u/' build/cells/bh_clkgen.spice > build/work/stress/trial/clkgen_stage3.spice`, then the same benches with `-D clkgen=build/work/stress/trial/clkgen_stage3.spice`.
 - 2/4 um: the same with `w=2.0u` and `w=4.0u` into clkgen_stage2.spice.

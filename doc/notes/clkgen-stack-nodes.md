@@ -40,5 +40,5 @@ At the fast corner every small node of the generator overshoots its rail by
 
 ## Runs
 
-- as kept: `signoff sim signoff/stress_blocks.toml stress_clkgen --corner typical` (also `slow`, `fast`), and `signoff sim signoff/stress_blocks.toml clkgen_edges --corner slow` for nonoverlap_ps.
+- as kept: `signoff sim work/stress_blocks.toml stress_clkgen --corner typical` (also `slow`, `fast`), and `signoff sim work/stress_blocks.toml clkgen_edges --corner slow` for nonoverlap_ps.
 - without the pull-ups: `sed '/^XMP\(gatem\|latch1m\|latch2m\) /d' build/cells/bh_clkgen.spice > build/work/stress/trial/clkgen_nopullup.spice`, then the same two benches with `-D clkgen=build/work/stress/trial/clkgen_nopullup.spice`.

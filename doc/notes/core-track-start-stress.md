@@ -90,11 +90,11 @@ At fast Mpulldown follows at 1.337 V, with ph1_b at 1.361 V.
 
 ## Runs
 
-The block bench runs from signoff/stress_blocks.toml:
+The block bench runs from work/stress_blocks.toml:
 
-    signoff sim signoff/stress_blocks.toml core_stress --corner slow
-    signoff sim signoff/stress_blocks.toml core_stress --corner typical
-    signoff sim signoff/stress_blocks.toml core_stress --corner fast
+    signoff sim work/stress_blocks.toml core_stress --corner slow
+    signoff sim work/stress_blocks.toml core_stress --corner typical
+    signoff sim work/stress_blocks.toml core_stress --corner fast
 
 The "before" rows are the same bench with Mboost at 3 um (2 fingers), Ckick
 and Ccomp at 5 um, drawn by layout/bh_core.py and extracted. The row with a

@@ -35,4 +35,4 @@ hold node is more than 50 mV from the input.
 
 The table is from `signoff sim signoff/bursthold.toml noise --corner typical,slow,fast --out build/work/stress/noise`, at 85 C, with the core as extracted.
 
-The 0.26 V across the stack is headroom_mv of `signoff sim signoff/blocks.toml startup --corner slow` (263.6 mV, output at a 0.4 V hold node).
+The 0.26 V across the stack is headroom_mv of `signoff sim work/blocks.toml startup --corner slow` (263.6 mV, output at a 0.4 V hold node).

@@ -32,4 +32,4 @@ because it would slow the reference start by the same ratio.
 
 ## Runs
 
-- `signoff sim signoff/blocks.toml follower_step --corner typical,slow,fast --out build/work/stress/follower_step`: vbp_kick_mv, out_p_error_mv and diff_settle_ns. The differential step is at 400 ns, the step of hp alone at 700 ns.
+- `signoff sim work/blocks.toml follower_step --corner typical,slow,fast --out build/work/stress/follower_step`: vbp_kick_mv, out_p_error_mv and diff_settle_ns. The differential step is at 400 ns, the step of hp alone at 700 ns.

@@ -40,7 +40,7 @@ fast runs read them within 0.0001 fF, because the extraction is geometric.
 
 The same bench runs the extracted core with phases from bench sources whose
 delays and ramps are those of bh_clkgen at the slow corner
-(`signoff sim signoff/blocks.toml clkgen_edges --corner slow`, with the
+(`signoff sim work/blocks.toml clkgen_edges --corner slow`, with the
 extracted core as its load, ph1 falling in 88 ps from 90 to 10 %). Each hold
 node drives bh_follower into 1 pF.
 

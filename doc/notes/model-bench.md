@@ -1,9 +1,9 @@
 # Model bench: parameters from the chain and the comparison
 
 The model bench (`python3 -m model.bench`, bench `model` of the sign-off
-configuration) runs once per corner. It simulates the analog chain (bh_core
-from its extracted layout, bh_follower, bh_bias and bh_clkgen from their
-schematics, bh_analog of the macro with the chain benches' fixture) in six
+configuration) runs once per corner. It simulates the analog chain (every
+leaf cell from its extracted layout, with parallel fingers merged, and
+bh_analog of the macro with the chain benches' fixture) in six
 plain ngspice decks, one after the other, each on one thread. It fits the
 parameters of the SystemVerilog model from them, writes them to bh_params.txt
 in its run folder, runs the model and compares it with its own transistor

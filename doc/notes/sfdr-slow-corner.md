@@ -38,7 +38,7 @@ samples, with the third harmonic (bin 55) on top and the second at -80 to
 | wire loads | estimates | extraction | the drawn core is simulated extracted in every bench |
 
 The boost n-well's junction to the substrate is an explicit 11.8 fF element on
-each top plate (spice/bh_core_wells.inc), from the drawn well (32.70 um2,
+each top plate (benches/wells.inc), from the drawn well (32.70 um2,
 30.20 um of perimeter) and the kit's n-well to substrate junction model.
 
 ## Results
@@ -83,7 +83,63 @@ At the other corners, with the sizes as now:
 | core_dynamic | fast | 71.91 | -71.91 | -120.53 | 0.815 |
 
 Both stay over the 66 dBc aim. The fast corner is the lowest of the three, with
-the third harmonic on top; its cause was not examined here.
+the third harmonic on top (see "The fast corner" below).
+
+## The slow corner's spur is static
+
+The third harmonic that sets the slow corner (76.1 dBc on the macro) can come
+from the sampling instant or from a static curve. The static_curve deck (work/static_curve.sp, the chain with every cell drawn and extracted, a
+17-step DC staircase over the full scale) reads the hold nodes and the outputs
+at the end of each hold, and work/static_hd3.py fits a cubic to each stage and
+gives the third harmonic that it would put on a full-scale sine:
+
+| corner | hold nodes from input (dBc) | outputs from hold nodes (dBc) | outputs from input (dBc) |
+|---|---|---|---|
+| typical | -126.1 | -77.9 | -77.9 |
+| slow | -106.0 | -79.0 | -78.6 |
+| fast | -84.1 | -76.0 | -73.1 |
+
+The follower's static transfer curve sets the slow corner's spur, within 2.5 dB
+of the dynamic record's third harmonic, and the switch and hold capacitors add
+nothing that shows. The follower's curve is the same at every corner to within
+3 dB, so the bottom-plate mode, which moves the sampling instant only, will not
+remove it. Which part of the follower bends its curve (the follower's own
+drain-source voltage, or the current source's headroom at the top of the
+range) was not separated.
+
+    signoff sim work/blocks.toml static_curve --corner slow,typical,fast
+
+## The fast corner
+
+At the fast corner the sampling instant moves with the input. The
+core_aperture deck (work/core_aperture.sp) holds in_p at 0 V and in_n at
+0.4 V, with the phases of benches/core_phases.inc and the drawn cells
+extracted, and reads the switch gate against its input after ph1 falls:
+
+| corner | gate over input when ph1_b rises, 0 V / 0.4 V (mV) | switch at 0.3 V, 0 V / 0.4 V (ps after ph1) | shift (ps) | bottom plate over input, 0 V / 0.4 V (mV) |
+|---|---|---|---|---|
+| typical | 366 / 181 | 65.4 / 50.5 | 14.9 | 107 / 0 |
+| slow | 206 / -39 | 46.4 / 39.7 | 6.7 | 59 / 0 |
+| fast | 567 / 425 | 83.5 / 65.3 | 18.2 | 176 / 21 |
+
+Ccomp takes the gate down on the ph1 edge, and the gate then pauses until
+ph1_b rises, 57 ps later. At slow the pause lies at or under the switch
+threshold, so the switch opens on the ph1 edge. At fast the threshold is lower
+and the pause lies 0.4 to 0.6 V over the input, so the switch stays on until
+Mpulldown takes the gate to the bottom plate. The gate's charge lifts the
+bottom plate while Mtrack still conducts, 176 mV over a 0 V input and 21 mV
+over a 0.4 V one, because Mtrack's drive falls as the input rises. For a low
+input the gate therefore ends nearer its threshold, and the switch opens
+18 ps later than for a high one. This shift sets the fast corner's third
+harmonic (72.5 dBc on the macro).
+
+It is not mended in the first mode. A larger Ccomp would lower the pause, but
+the start of track and the slow corner's figures depend on the same device
+(see the notes on the start of track and on clkgen overshoot), and the second
+mode, whose instant is set by a switch with its source at vss, removes the
+cause itself.
+
+    signoff sim work/blocks.toml core_aperture --corner fast,slow,typical
 
 ## Runs
 

@@ -102,7 +102,7 @@ the follower current over the corners and on leakage in power-down).
 
 The cell as kept:
 
-- `signoff sim signoff/stress_blocks.toml stress_bias --corner typical` (also `slow`, `fast`)
+- `signoff sim work/stress_blocks.toml stress_bias --corner typical` (also `slow`, `fast`)
 
 The three earlier cells are the kept netlist with the change undone, passed to
 the same bench with `-D bias=FILE` at each corner:
@@ -110,7 +110,7 @@ the same bench with `-D bias=FILE` at each corner:
 - before: `sed -e 's/^XMF nf en /XMF nf en_dd /' -e '/^XMS4 /d' -e 's/^\(XMI4 .*\) w=0.5u l=0.13u/\1 w=0.15u l=1u/' build/cells/bh_bias.spice > build/work/stress/trial/bias_previous.spice`
 - footer on en: `sed -e '/^XMS4 /d' -e 's/^\(XMI4 .*\) w=0.5u l=0.13u/\1 w=0.15u l=1u/' build/cells/bh_bias.spice > build/work/stress/trial/bias_footeronly.spice`
 - and MS4: `sed -e 's/^\(XMI4 .*\) w=0.5u l=0.13u/\1 w=0.15u l=1u/' build/cells/bh_bias.spice > build/work/stress/trial/bias_weakmi4.spice`
-- then, for example, `signoff sim signoff/stress_blocks.toml stress_bias -D bias=build/work/stress/trial/bias_previous.spice --corner fast`
+- then, for example, `signoff sim work/stress_blocks.toml stress_bias -D bias=build/work/stress/trial/bias_previous.spice --corner fast`
 - the sequencer flop's overshoot on en: `signoff sim signoff/bursthold.toml stress --corner fast`, device xdut.xanalog.xbias.xmf
 - filter attempt 1: `sed 's/^XMF nf en vss vss/XMF nf en_f vss vss/; s/^XRE en en_d vss rhigh.*/&\nXRF en en_f vss rhigh w=0.5u l=4u m=1 b=0/' build/cells/bh_bias.spice > build/work/stress/trial/bias_b9.spice`, then stress_bias with `-D bias=build/work/stress/trial/bias_b9.spice` at `fast` and `typical`
 - filter attempt 2: the same with `l=20u` into bias_b10.spice, at `fast`

@@ -46,8 +46,8 @@ stays under 1.32 V at typical and slow.
 The trial netlists are made from the kept one and passed to the benches with
 `-D clkgen=FILE`:
 
-- as kept: `signoff sim signoff/stress_blocks.toml stress_clkgen --corner fast` (also `typical`, `slow`), and `signoff sim signoff/stress_blocks.toml clkgen_edges --corner slow`.
+- as kept: `signoff sim work/stress_blocks.toml stress_clkgen --corner fast` (also `typical`, `slow`), and `signoff sim work/stress_blocks.toml clkgen_edges --corner slow`.
 - attempt 1: `sed -e 's/^\(XM[NP]dly\([12]\)_1 dly[12]_1 ph[12]_b\) /\1s /' -e 's/^XMNdly\([12]\)_1 .*/&\nXRdly\1 ph\1_b ph\1_bs vss rhigh w=0.5u l=4u m=1 b=0/' build/cells/bh_clkgen.spice > build/work/stress/trial/clkgen_a1.spice`
 - attempt 2: `sed 's/^\(XMP\(gatem\|latch1m\|latch2m\) .*\) w=0.5u/\1 w=1.0u/' build/cells/bh_clkgen.spice > build/work/stress/trial/clkgen_a2.spice`
 - attempt 3: `sed 's/^XMPlatch2m .*/&\nXCnode1 gate_mid vss cap_cmim w=2u l=2u m=1\nXCnode2 latch1_mid vss cap_cmim w=2u l=2u m=1\nXCnode3 latch2_mid vss cap_cmim w=2u l=2u m=1\nXCnode4 dly1_1 vss cap_cmim w=2u l=2u m=1\nXCnode5 dly2_1 vss cap_cmim w=2u l=2u m=1\nXCnode6 ph1_fb vss cap_cmim w=2u l=2u m=1\nXCnode7 ph2_fb vss cap_cmim w=2u l=2u m=1/' build/cells/bh_clkgen.spice > build/work/stress/trial/clkgen_a3.spice`
-- then, for example, `signoff sim signoff/stress_blocks.toml stress_clkgen -D clkgen=build/work/stress/trial/clkgen_a1.spice --corner fast`
+- then, for example, `signoff sim work/stress_blocks.toml stress_clkgen -D clkgen=build/work/stress/trial/clkgen_a1.spice --corner fast`

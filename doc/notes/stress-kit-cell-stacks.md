@@ -62,9 +62,9 @@ The trial netlists are written by the synthesis script with two settings for
 trial runs, or by swapping pins in the committed netlist, and passed to the
 bench with `-D seq=FILE`:
 
-- as kept: `signoff sim signoff/stress_blocks.toml stress_seq --corner typical` (also `slow`, `fast`)
+- as kept: `signoff sim work/stress_blocks.toml stress_seq --corner typical` (also `slow`, `fast`)
 - first netlist: `SEQ_TALL_STACKS=1 bash flow/seq_netlist.sh build/work/stress/trial/seq_first.spice`
 - attempt 2: `SEQ_DONT_USE='sg13g2_dfrbpq_*' bash flow/seq_netlist.sh build/work/stress/trial/seq_dfrbp.spice`
 - attempt 3: `awk '$NF ~ /^sg13g2_(nand2|nor2|and2|or2)_1$/ {t = $3; $3 = $4; $4 = t} 1' cells/bh_seq.spice > build/work/stress/trial/seq_swap.spice`
-- then, for example, `signoff sim signoff/stress_blocks.toml stress_seq -D seq=build/work/stress/trial/seq_first.spice --corner typical`
-- slowed en edge: `signoff sim signoff/stress_blocks.toml stress_seq --corner typical --at enable_r=20k`
+- then, for example, `signoff sim work/stress_blocks.toml stress_seq -D seq=build/work/stress/trial/seq_first.spice --corner typical`
+- slowed en edge: `signoff sim work/stress_blocks.toml stress_seq --corner typical --at enable_r=20k`
