@@ -17,9 +17,11 @@ build/reduced/%.spice: build/layout/%.gds build/cells/%.spice layout/reduce.py l
 layout-rules: $(DRAWN:%=build/layout/%.gds) | setup
 	for gds in $^; do $(PYTHON) -m layout.rules $$gds || exit 1; done
 
-# small enough to keep in doc/
+# small enough to keep in doc/; the follower's dense finger rows need a narrower picture
+PNG_WIDTH_bh_core := 1600
+PNG_WIDTH_bh_follower := 760
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ 1200
+	$(PYTHON_EXE) layout/png.py $< $@ $(or $(PNG_WIDTH_$*),1200)
 	@test $$(stat -c %s $@) -lt 153600 || { echo "$@ is 150 kB or more"; exit 1; }

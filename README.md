@@ -103,7 +103,7 @@ cells:
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| core_sfdr, the core alone loaded by the followers (dBc) | at least 60 | 77.06 | 75.96 | 71.95 | met |
+| core_sfdr, the core alone loaded by the followers (dBc) | at least 60 | 77.04 | 75.99 | 72.16 | met |
 | follower_settle, 0.8 V step to 0.1 mV (ns) | at most 12 | 5.32 | 7.68 | 3.68 | met |
 | reference_start (ns) | at most 400 | 177.5 | 248.1 | 132.9 | met |
 | clkgen_nonoverlap, hold entry (ps) | 150 to 600 | 278.9 | 383.0 | 198.0 | met |
@@ -174,20 +174,20 @@ and doc/spectrum_fast.png.
 ### Mismatch and crossings
 
 `make mismatch` runs the dynamic record and the hold step with six mismatch
-samples at typical and slow (doc/mismatch.md). The worst SFDR is 75.69 dBc at
-slow and the worst second harmonic -87.6 dBc, and the hold step stays within
-0.146 mV of its line.
+samples at typical and slow on the drawn cells (doc/mismatch.md). The worst
+SFDR is 75.72 dBc at slow and the worst second harmonic -87.8 dBc, and the hold
+step stays within 0.189 mV of its line.
 
 `make crossings` runs each block's shortest bench at ss with 1.32 V and -40 C,
 ff with 1.14 V and 85 C, ff with 1.32 V and -40 C, and with the passives against
-the transistors (doc/crossings.md). Every row that those benches read is met
-there.
+the transistors (doc/crossings.md), on the drawn cells. Every row that those
+benches read is met there. The non-overlap stays between 184 ps (ff, 1.32 V,
+-40 C) and 403 ps (ss with best-case passives), and the fall of ph1 within
+80.1 ps.
 
 Rows that are not met are listed in `signoff/pending`, which CI prints, with
-core_sfdr, which the extracted core meets at every corner but signoff holds
-open because the row's bench also holds the follower and the bias, its load,
-which have no layout; only bh_core is drawn (bursthold: architecture and
-budgets, Layout), so its pending row says this is signoff's limit.
+the parts of the macro that come later: the macro's own layout, its sign-off
+configuration, the routed sequencer in the benches and the bottom-plate mode.
 
 ## Running
 

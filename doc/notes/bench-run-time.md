@@ -66,8 +66,9 @@ At typical and fast the SFDR moves by less than 0.2 dB with the bound. At slow
 it moves by up to 0.6 dB between bounds, with no trend from 250 to 20 ps, so
 the slow corner's SFDR holds to about 0.6 dB. The second harmonic moves by up
 to 18 dB, between -97 and -129 dBc. Without mismatch it is the simulator's, not
-the circuit's. With mismatch (doc/mismatch.md) it reads -85 to -95 dBc, within
-about 10 dB of that spread, so those figures hold to a few dB. The 100 ps runs
+the circuit's. With six mismatch samples (doc/mismatch.md) its largest values
+are -87.8 dBc at slow and -93.6 dBc at typical, within about 10 dB of that
+spread, so those figures hold to a few dB. The 100 ps runs
 took about as long as the 250 ps ones (10.6 to 11.9 minutes). The bound stays
 at 250 ps, because the rows' figures hold there as well as at 100 ps.
 

@@ -56,23 +56,23 @@ Verilator, and with noise on (seed 1) for 4096 samples at bin 1951 in Icarus.
 ## Results
 
 From `make model-bench` (`signoff sim signoff/bursthold.toml model --corner
-typical,slow,fast -j 3`), in run folder build/model-spectra. bh_core is extracted, the other blocks are
-schematics.
+typical,slow,fast -j 3`), in run folder build/model-spectra. Every analog cell
+is extracted, with parallel fingers merged.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| transistor SFDR, 128 samples (dBc) | 77.03 | 76.29 | 72.35 |
-| model SFDR, 128 samples, noise off (dBc) | 77.80 | 77.34 | 73.31 |
-| sfdr_delta_db (dB) | 0.77 | 1.05 | 0.96 |
-| sfdr4096_dbc, noise on (dBc) | 78.41 | 77.91 | 73.73 |
-| sndr4096_db (dB) | 65.34 | 66.78 | 63.80 |
-| tau (ps) | 376.2 | 441.0 | 326.9 |
-| a0 (ps) | 402.4 | 517.4 | 308.9 |
-| sigma_sampled (uV) | 65.2 | 56.5 | 74.0 |
-| sigma_follower (uV) | 127.7 | 105.8 | 148.7 |
-| t_ref (ns) | 174.2 | 249.7 | 127.7 |
-| residual of the sampling-instant fit (uV rms) | 8.0 | 6.7 | 7.3 |
-| gain error beside a(v) (ppm) | 911 | 1407 | 432 |
+| transistor SFDR, 128 samples (dBc) | 77.06 | 76.42 | 72.46 |
+| model SFDR, 128 samples, noise off (dBc) | 77.87 | 77.32 | 73.03 |
+| sfdr_delta_db (dB) | 0.81 | 0.90 | 0.57 |
+| sfdr4096_dbc, noise on (dBc) | 78.39 | 77.84 | 73.37 |
+| sndr4096_db (dB) | 65.55 | 66.97 | 63.96 |
+| tau (ps) | 364.7 | 426.8 | 318.2 |
+| a0 (ps) | 355.6 | 459.8 | 272.8 |
+| sigma_sampled (uV) | 64.8 | 55.9 | 73.6 |
+| sigma_follower (uV) | 124.1 | 102.8 | 144.2 |
+| t_ref (ns) | 177.5 | 248.1 | 132.9 |
+| residual of the sampling-instant fit (uV rms) | 7.5 | 10.3 | 5.7 |
+| gain error beside a(v) (ppm) | 846 | 1291 | 451 |
 
 Icarus and Verilator gave the same 128 samples to the last printed digit at
 every corner (simulators_delta_uv = 0). The third harmonic (bin 55 of 128) sets
@@ -91,15 +91,15 @@ the command is not included.
 
 | step | typical (s) | slow (s) | fast (s) |
 |---|---|---|---|
-| model_staircase | 66 | 70 | 64 |
-| model_sine | 73 | 79 | 65 |
-| model_step | 45 | 45 | 44 |
-| model_record | 123 | 130 | 111 |
-| model_noise and model_startup | 11 | 13 | 7 |
-| model in Icarus and Verilator | 21 | 25 | 23 |
-| whole command | 339 | 362 | 314 |
+| model_staircase | 46 | 47 | 46 |
+| model_sine | 47 | 49 | 43 |
+| model_step | 29 | 30 | 30 |
+| model_record | 97 | 101 | 89 |
+| model_noise and model_startup | 4 | 3 | 4 |
+| model in Icarus and Verilator | 21 | 21 | 23 |
+| whole command | 244 | 251 | 235 |
 
-A corner costs about 6 minutes of one core.
+A corner costs about 4 minutes of one core.
 
 ## Noise operating point at -40 C
 
@@ -118,6 +118,14 @@ with node "clk"`). The project's noise bench never met this, because it runs at
 The model deck keeps `.options rshunt=3e9`. Against the configuration's
 shunts it raises the noise total at typical from 143.07 to 143.40 uV and at
 fast from 165.97 to 166.11 uV.
+
+With every cell drawn, the hold point of the boost capacitor fault at slow
+ended in NaN again with 3 Gohm (`signoff run signoff/bursthold.toml`, faults),
+while 2, 5 and 10 Gohm found it. The deck now adds `noopiter`, which skips the
+first Newton iteration and starts with gmin stepping. Run on the netlists of
+that sign-off, the design and the fault each found both points at typical,
+slow and fast, and the totals moved by less than 1 ppm against the runs
+without it (typical 139.946 uV, slow 117.041 uV, fast 161.931 uV, design).
 
 ## What the model leaves out
 
