@@ -310,7 +310,7 @@ finding of the drawing itself, E1, is added.
        which sets the fast corner's third harmonic.
      - serious
      - the cause is recorded in the SFDR note (the pause after ph1 lies over
-       the threshold at fast, and the bottom plate rises 176 mV over a 0 V
+       the threshold at fast, and the bottom plate rises 171 mV over a 0 V
        input). It is not mended in the first mode, because the candidate
        (a larger Ccomp) moves the start of track and the slow corner; the
        second mode removes the cause.

@@ -118,19 +118,19 @@ extracted, and reads the switch gate against its input after ph1 falls:
 
 | corner | gate over input when ph1_b rises, 0 V / 0.4 V (mV) | switch at 0.3 V, 0 V / 0.4 V (ps after ph1) | shift (ps) | bottom plate over input, 0 V / 0.4 V (mV) |
 |---|---|---|---|---|
-| typical | 366 / 181 | 65.4 / 50.5 | 14.9 | 107 / 0 |
-| slow | 206 / -39 | 46.4 / 39.7 | 6.7 | 59 / 0 |
-| fast | 567 / 425 | 83.5 / 65.3 | 18.2 | 176 / 21 |
+| typical | 346 / 154 | 59.5 / 45.8 | 13.7 | 104 / 0 |
+| slow | 186 / -63 | 42.0 / 36.3 | 5.7 | 56 / 0 |
+| fast | 548 / 396 | 78.1 / 59.1 | 19.0 | 171 / 19 |
 
 Ccomp takes the gate down on the ph1 edge, and the gate then pauses until
-ph1_b rises, 57 ps later. At slow the pause lies at or under the switch
+ph1_b rises, 53 ps later. At slow the pause lies at or under the switch
 threshold, so the switch opens on the ph1 edge. At fast the threshold is lower
-and the pause lies 0.4 to 0.6 V over the input, so the switch stays on until
+and the pause lies 0.4 to 0.55 V over the input, so the switch stays on until
 Mpulldown takes the gate to the bottom plate. The gate's charge lifts the
-bottom plate while Mtrack still conducts, 176 mV over a 0 V input and 21 mV
+bottom plate while Mtrack still conducts, 171 mV over a 0 V input and 19 mV
 over a 0.4 V one, because Mtrack's drive falls as the input rises. For a low
 input the gate therefore ends nearer its threshold, and the switch opens
-18 ps later than for a high one. This shift sets the fast corner's third
+19 ps later than for a high one. This shift sets the fast corner's third
 harmonic (72.5 dBc on the macro).
 
 It is not mended in the first mode. A larger Ccomp would lower the pause, but
