@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: all setup cells seq seq-update test dynamic signoff mismatch crossings plots datasheet clean
 
-all: setup cells seq layout
+all: setup cells seq layout macro
 
 # python packages and xschem's folder under HOME, which a fresh machine lacks
 setup: build/setup.stamp
@@ -22,17 +22,21 @@ build/cells/%.spice: cells/%.sch cells/%.sym | setup
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# sequencer, synthesised to kit cells
+# sequencer, the routed block of its OpenROAD flow as kit cells
+SEQ_FLOW_INPUTS := hdl/bh_seq.sv flow/seq_netlist.sh flow/seq_flow.sh flow/seq_spice.py \
+	flow/orfs/config.mk flow/orfs/constraint.sdc flow/orfs/pdn.tcl flow/orfs/report.tcl
+
 seq: build/seq/bh_seq.spice
 
-build/seq/bh_seq.spice: hdl/bh_seq.sv flow/seq_netlist.sh
+build/seq/bh_seq.spice: $(SEQ_FLOW_INPUTS)
 	@mkdir -p build/seq
-	bash flow/seq_netlist.sh $@
+	bash flow/seq_netlist.sh $@ build/flow/seq
 
 seq-update: build/seq/bh_seq.spice
 	cp $< cells/bh_seq.spice
 
 include layout/layout.mk
+include layout/macro.mk
 include flow/flow.mk
 include hdl/hdl.mk
 include model/model.mk
@@ -50,6 +54,7 @@ dynamic: all
 signoff: all
 	signoff run signoff/bursthold.toml
 	signoff run signoff/core.toml
+	signoff run signoff/macro.toml
 
 # outside CI: six mismatch samples of the dynamic record and the hold step
 mismatch: all
@@ -83,7 +88,7 @@ plots: all
 # datasheet results from the last signoff run of each configuration
 datasheet: setup
 	$(PYTHON) doc/datasheet.py doc/datasheet.md signoff/bursthold.toml=build/signoff/bursthold/spec \
-		signoff/core.toml=build/signoff/core/spec
+		signoff/core.toml=build/signoff/core/spec signoff/macro.toml=build/signoff/macro/spec
 
 clean:
 	rm -rf build

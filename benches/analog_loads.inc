@@ -10,8 +10,10 @@ xwire_ph1_b ph1_b vss cparasitic c=12f
 xwire_ph2 ph2 vss cparasitic c=12f
 xwire_ph2_b ph2_b vss cparasitic c=12f
 
-* vbp runs beside the follower pair
-xwire_vbp vbp vss cparasitic c=8f
+* vbp as drawn: 321 um of Metal5 from the reference to the centre line and out to both
+* followers, between its two vdd guards, which carry most of it (layout/bursthold.py, extracted
+* in doc/notes/layout-macro-route-loads.md)
+xwire_vbp vbp vss cparasitic c=74f
 
 * hold-node routes, about 60 um of Metal3 (0.069 fF/um over field) from the
 * hold capacitors' inner corners to the follower gates

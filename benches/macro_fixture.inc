@@ -20,6 +20,7 @@ xload_ready ready 0 cparasitic c=20f
 xloads xdut.xanalog.ph1 xdut.xanalog.ph1_b xdut.xanalog.ph2 xdut.xanalog.ph2_b xdut.xanalog.vbp
 + xdut.xanalog.hp xdut.xanalog.hn out_p out_n xdut.xanalog.xcore.top_p xdut.xanalog.xcore.top_n 0 bh_analog_loads
 
-* control lines from the sequencer
+* control lines from the sequencer; bias_on as drawn, 200 um across the macro to the
+* reference's enable (doc/notes/layout-macro-route-loads.md)
 xwire_run xdut.run 0 cparasitic c=10f
-xwire_bias_on xdut.bias_on 0 cparasitic c=10f
+xwire_bias_on xdut.bias_on 0 cparasitic c=17f

@@ -33,63 +33,110 @@ vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 + v(xdut.xanalog.xcore.bottom_p) v(xdut.xanalog.xcore.control_n) v(xdut.xanalog.xcore.control_p)
 + v(xdut.xanalog.xcore.gate_n) v(xdut.xanalog.xcore.gate_p) v(xdut.xanalog.xcore.pull_n)
 + v(xdut.xanalog.xcore.pull_p) v(xdut.xanalog.xcore.top_n) v(xdut.xanalog.xcore.top_p)
-+ v(xdut.xanalog.xfollower_n.mid) v(xdut.xanalog.xfollower_p.mid) v(xdut.xseq.count_0)
++ v(xdut.xanalog.xfollower_n.mid) v(xdut.xanalog.xfollower_p.mid) v(xdut.xseq.clknet_0_clk)
++ v(xdut.xseq.clknet_1_0_leaf_clk) v(xdut.xseq.clknet_1_1_leaf_clk) v(xdut.xseq.count_0)
 + v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3) v(xdut.xseq.count_4)
-+ v(xdut.xseq.en_meta) v(xdut.xseq.n1) v(xdut.xseq.n10) v(xdut.xseq.n11) v(xdut.xseq.n12)
-+ v(xdut.xseq.n13) v(xdut.xseq.n14) v(xdut.xseq.n15) v(xdut.xseq.n16) v(xdut.xseq.n17)
-+ v(xdut.xseq.n18) v(xdut.xseq.n19) v(xdut.xseq.n2) v(xdut.xseq.n20) v(xdut.xseq.n21)
-+ v(xdut.xseq.n22) v(xdut.xseq.n23) v(xdut.xseq.n24) v(xdut.xseq.n25) v(xdut.xseq.n26)
-+ v(xdut.xseq.n27) v(xdut.xseq.n28) v(xdut.xseq.n29) v(xdut.xseq.n3) v(xdut.xseq.n30)
-+ v(xdut.xseq.n31) v(xdut.xseq.n32) v(xdut.xseq.n4) v(xdut.xseq.n5) v(xdut.xseq.n6) v(xdut.xseq.n7)
-+ v(xdut.xseq.n8) v(xdut.xseq.n9) v(xdut.xseq.state_1) v(xdut.xseq.x10.b) v(xdut.xseq.x10.net1)
-+ v(xdut.xseq.x11.net1) v(xdut.xseq.x12.net2) v(xdut.xseq.x12.net4) v(xdut.xseq.x13.net1)
-+ v(xdut.xseq.x14.b) v(xdut.xseq.x14.net1) v(xdut.xseq.x15.net1) v(xdut.xseq.x16.net1)
-+ v(xdut.xseq.x16.net2) v(xdut.xseq.x17.net1) v(xdut.xseq.x18.net1) v(xdut.xseq.x19.net1)
-+ v(xdut.xseq.x19.net2) v(xdut.xseq.x2.net1) v(xdut.xseq.x20.net1) v(xdut.xseq.x20.net2)
-+ v(xdut.xseq.x21.net1) v(xdut.xseq.x22.net1) v(xdut.xseq.x23.net1) v(xdut.xseq.x23.net2)
-+ v(xdut.xseq.x24.net1) v(xdut.xseq.x25.net1) v(xdut.xseq.x26.net1) v(xdut.xseq.x27.net1)
-+ v(xdut.xseq.x28.net2) v(xdut.xseq.x28.net4) v(xdut.xseq.x29.net1) v(xdut.xseq.x3.net1)
-+ v(xdut.xseq.x30.net1) v(xdut.xseq.x31.net1) v(xdut.xseq.x32.net1) v(xdut.xseq.x33.clkneg)
-+ v(xdut.xseq.x33.clkpos) v(xdut.xseq.x33.db) v(xdut.xseq.x33.net1) v(xdut.xseq.x33.net10)
-+ v(xdut.xseq.x33.net11) v(xdut.xseq.x33.net12) v(xdut.xseq.x33.net2) v(xdut.xseq.x33.net3)
-+ v(xdut.xseq.x33.net4) v(xdut.xseq.x33.net5) v(xdut.xseq.x33.net6) v(xdut.xseq.x33.net7)
-+ v(xdut.xseq.x33.net8) v(xdut.xseq.x33.net9) v(xdut.xseq.x34.clkneg) v(xdut.xseq.x34.clkpos)
-+ v(xdut.xseq.x34.db) v(xdut.xseq.x34.net1) v(xdut.xseq.x34.net10) v(xdut.xseq.x34.net11)
-+ v(xdut.xseq.x34.net12) v(xdut.xseq.x34.net2) v(xdut.xseq.x34.net3) v(xdut.xseq.x34.net4)
-+ v(xdut.xseq.x34.net5) v(xdut.xseq.x34.net6) v(xdut.xseq.x34.net7) v(xdut.xseq.x34.net8)
-+ v(xdut.xseq.x34.net9) v(xdut.xseq.x35.clkneg) v(xdut.xseq.x35.clkpos) v(xdut.xseq.x35.db)
-+ v(xdut.xseq.x35.net1) v(xdut.xseq.x35.net10) v(xdut.xseq.x35.net11) v(xdut.xseq.x35.net12)
-+ v(xdut.xseq.x35.net2) v(xdut.xseq.x35.net3) v(xdut.xseq.x35.net4) v(xdut.xseq.x35.net5)
-+ v(xdut.xseq.x35.net6) v(xdut.xseq.x35.net7) v(xdut.xseq.x35.net8) v(xdut.xseq.x35.net9)
-+ v(xdut.xseq.x36.clkneg) v(xdut.xseq.x36.clkpos) v(xdut.xseq.x36.db) v(xdut.xseq.x36.net1)
-+ v(xdut.xseq.x36.net10) v(xdut.xseq.x36.net11) v(xdut.xseq.x36.net12) v(xdut.xseq.x36.net2)
-+ v(xdut.xseq.x36.net3) v(xdut.xseq.x36.net4) v(xdut.xseq.x36.net5) v(xdut.xseq.x36.net6)
-+ v(xdut.xseq.x36.net7) v(xdut.xseq.x36.net8) v(xdut.xseq.x36.net9) v(xdut.xseq.x37.clkneg)
-+ v(xdut.xseq.x37.clkpos) v(xdut.xseq.x37.db) v(xdut.xseq.x37.net1) v(xdut.xseq.x37.net10)
-+ v(xdut.xseq.x37.net11) v(xdut.xseq.x37.net12) v(xdut.xseq.x37.net2) v(xdut.xseq.x37.net3)
-+ v(xdut.xseq.x37.net4) v(xdut.xseq.x37.net5) v(xdut.xseq.x37.net6) v(xdut.xseq.x37.net7)
-+ v(xdut.xseq.x37.net8) v(xdut.xseq.x37.net9) v(xdut.xseq.x38.clkneg) v(xdut.xseq.x38.clkpos)
-+ v(xdut.xseq.x38.db) v(xdut.xseq.x38.net1) v(xdut.xseq.x38.net10) v(xdut.xseq.x38.net11)
-+ v(xdut.xseq.x38.net12) v(xdut.xseq.x38.net2) v(xdut.xseq.x38.net3) v(xdut.xseq.x38.net4)
-+ v(xdut.xseq.x38.net5) v(xdut.xseq.x38.net6) v(xdut.xseq.x38.net7) v(xdut.xseq.x38.net8)
-+ v(xdut.xseq.x38.net9) v(xdut.xseq.x39.clkneg) v(xdut.xseq.x39.clkpos) v(xdut.xseq.x39.db)
-+ v(xdut.xseq.x39.net1) v(xdut.xseq.x39.net10) v(xdut.xseq.x39.net11) v(xdut.xseq.x39.net12)
-+ v(xdut.xseq.x39.net2) v(xdut.xseq.x39.net3) v(xdut.xseq.x39.net4) v(xdut.xseq.x39.net5)
-+ v(xdut.xseq.x39.net6) v(xdut.xseq.x39.net7) v(xdut.xseq.x39.net8) v(xdut.xseq.x39.net9)
-+ v(xdut.xseq.x4.net1) v(xdut.xseq.x40.clkneg) v(xdut.xseq.x40.clkpos) v(xdut.xseq.x40.db)
-+ v(xdut.xseq.x40.net1) v(xdut.xseq.x40.net10) v(xdut.xseq.x40.net11) v(xdut.xseq.x40.net12)
-+ v(xdut.xseq.x40.net2) v(xdut.xseq.x40.net3) v(xdut.xseq.x40.net4) v(xdut.xseq.x40.net5)
-+ v(xdut.xseq.x40.net6) v(xdut.xseq.x40.net7) v(xdut.xseq.x40.net8) v(xdut.xseq.x40.net9)
-+ v(xdut.xseq.x41.clkneg) v(xdut.xseq.x41.clkpos) v(xdut.xseq.x41.db) v(xdut.xseq.x41.net1)
-+ v(xdut.xseq.x41.net10) v(xdut.xseq.x41.net11) v(xdut.xseq.x41.net12) v(xdut.xseq.x41.net2)
-+ v(xdut.xseq.x41.net3) v(xdut.xseq.x41.net4) v(xdut.xseq.x41.net5) v(xdut.xseq.x41.net6)
-+ v(xdut.xseq.x41.net7) v(xdut.xseq.x41.net8) v(xdut.xseq.x41.net9) v(xdut.xseq.x42.clkneg)
-+ v(xdut.xseq.x42.clkpos) v(xdut.xseq.x42.db) v(xdut.xseq.x42.net1) v(xdut.xseq.x42.net10)
-+ v(xdut.xseq.x42.net11) v(xdut.xseq.x42.net12) v(xdut.xseq.x42.net2) v(xdut.xseq.x42.net3)
-+ v(xdut.xseq.x42.net4) v(xdut.xseq.x42.net5) v(xdut.xseq.x42.net6) v(xdut.xseq.x42.net7)
-+ v(xdut.xseq.x42.net8) v(xdut.xseq.x42.net9) v(xdut.xseq.x5.net1) v(xdut.xseq.x5.net2)
-+ v(xdut.xseq.x6.net1) v(xdut.xseq.x6.net2) v(xdut.xseq.x7.b) v(xdut.xseq.x7.net1) v(xdut.xseq.x8.b)
-+ v(xdut.xseq.x8.net1) v(xdut.xseq.x9.net2) v(xdut.xseq.x9.net4)
++ v(xdut.xseq.en_meta) v(xdut.xseq.n01) v(xdut.xseq.n02) v(xdut.xseq.n03) v(xdut.xseq.n04)
++ v(xdut.xseq.n05) v(xdut.xseq.n06) v(xdut.xseq.n07) v(xdut.xseq.n08) v(xdut.xseq.n09)
++ v(xdut.xseq.n10) v(xdut.xseq.n11) v(xdut.xseq.n12) v(xdut.xseq.n13) v(xdut.xseq.n14)
++ v(xdut.xseq.n15) v(xdut.xseq.n16) v(xdut.xseq.n17) v(xdut.xseq.n18) v(xdut.xseq.n19)
++ v(xdut.xseq.n20) v(xdut.xseq.n21) v(xdut.xseq.n22) v(xdut.xseq.n23) v(xdut.xseq.n24)
++ v(xdut.xseq.n25) v(xdut.xseq.n26) v(xdut.xseq.n27) v(xdut.xseq.n28) v(xdut.xseq.n29)
++ v(xdut.xseq.n30) v(xdut.xseq.n31) v(xdut.xseq.n32) v(xdut.xseq.n33) v(xdut.xseq.n34)
++ v(xdut.xseq.n35) v(xdut.xseq.n36) v(xdut.xseq.net) v(xdut.xseq.net1) v(xdut.xseq.net10)
++ v(xdut.xseq.net2) v(xdut.xseq.net3) v(xdut.xseq.net4) v(xdut.xseq.net5) v(xdut.xseq.net6)
++ v(xdut.xseq.net7) v(xdut.xseq.net8) v(xdut.xseq.net9) v(xdut.xseq.state_1) v(xdut.xseq.x38.b)
++ v(xdut.xseq.x38.net1) v(xdut.xseq.x39.net1) v(xdut.xseq.x39.net2) v(xdut.xseq.x40.net1)
++ v(xdut.xseq.x41.net1) v(xdut.xseq.x42.net1) v(xdut.xseq.x43.net1) v(xdut.xseq.x43.net2)
++ v(xdut.xseq.x44.net1) v(xdut.xseq.x44.net2) v(xdut.xseq.x45.net1) v(xdut.xseq.x46.net1)
++ v(xdut.xseq.x47.net1) v(xdut.xseq.x47.net2) v(xdut.xseq.x48.net1) v(xdut.xseq.x48.net2)
++ v(xdut.xseq.x49.net1) v(xdut.xseq.x50.net1) v(xdut.xseq.x51.net1) v(xdut.xseq.x52.net2)
++ v(xdut.xseq.x52.net3) v(xdut.xseq.x53.net1) v(xdut.xseq.x54.net1) v(xdut.xseq.x55.b)
++ v(xdut.xseq.x55.net1) v(xdut.xseq.x56.net1) v(xdut.xseq.x56.net2) v(xdut.xseq.x57.net1)
++ v(xdut.xseq.x58.net1) v(xdut.xseq.x59.net1) v(xdut.xseq.x60.net2) v(xdut.xseq.x60.net3)
++ v(xdut.xseq.x61.net1) v(xdut.xseq.x63.net2) v(xdut.xseq.x63.net4) v(xdut.xseq.x64.net1)
++ v(xdut.xseq.x65.net1) v(xdut.xseq.x66.net2) v(xdut.xseq.x66.net3) v(xdut.xseq.x67.net1)
++ v(xdut.xseq.x68.b) v(xdut.xseq.x68.net1) v(xdut.xseq.x69.net1) v(xdut.xseq.x70.net1)
++ v(xdut.xseq.x71.net2) v(xdut.xseq.x71.net3) v(xdut.xseq.x72.net1) v(xdut.xseq.x72.net2)
++ v(xdut.xseq.x73.net1) v(xdut.xseq.x74.net2) v(xdut.xseq.x74.net3) v(xdut.xseq.xclkbuf_0_clk.net1)
++ v(xdut.xseq.xclkbuf_1_0_f_clk.net1) v(xdut.xseq.xclkbuf_1_1_f_clk.net1)
++ v(xdut.xseq.xcount_0_dffe_nn0p.clkneg) v(xdut.xseq.xcount_0_dffe_nn0p.clkpos)
++ v(xdut.xseq.xcount_0_dffe_nn0p.db) v(xdut.xseq.xcount_0_dffe_nn0p.net1)
++ v(xdut.xseq.xcount_0_dffe_nn0p.net10) v(xdut.xseq.xcount_0_dffe_nn0p.net11)
++ v(xdut.xseq.xcount_0_dffe_nn0p.net12) v(xdut.xseq.xcount_0_dffe_nn0p.net2)
++ v(xdut.xseq.xcount_0_dffe_nn0p.net3) v(xdut.xseq.xcount_0_dffe_nn0p.net4)
++ v(xdut.xseq.xcount_0_dffe_nn0p.net5) v(xdut.xseq.xcount_0_dffe_nn0p.net6)
++ v(xdut.xseq.xcount_0_dffe_nn0p.net7) v(xdut.xseq.xcount_0_dffe_nn0p.net8)
++ v(xdut.xseq.xcount_0_dffe_nn0p.net9) v(xdut.xseq.xcount_1_dffe_nn0p.clkneg)
++ v(xdut.xseq.xcount_1_dffe_nn0p.clkpos) v(xdut.xseq.xcount_1_dffe_nn0p.db)
++ v(xdut.xseq.xcount_1_dffe_nn0p.net1) v(xdut.xseq.xcount_1_dffe_nn0p.net10)
++ v(xdut.xseq.xcount_1_dffe_nn0p.net11) v(xdut.xseq.xcount_1_dffe_nn0p.net12)
++ v(xdut.xseq.xcount_1_dffe_nn0p.net2) v(xdut.xseq.xcount_1_dffe_nn0p.net3)
++ v(xdut.xseq.xcount_1_dffe_nn0p.net4) v(xdut.xseq.xcount_1_dffe_nn0p.net5)
++ v(xdut.xseq.xcount_1_dffe_nn0p.net6) v(xdut.xseq.xcount_1_dffe_nn0p.net7)
++ v(xdut.xseq.xcount_1_dffe_nn0p.net8) v(xdut.xseq.xcount_1_dffe_nn0p.net9)
++ v(xdut.xseq.xcount_2_dffe_nn0p.clkneg) v(xdut.xseq.xcount_2_dffe_nn0p.clkpos)
++ v(xdut.xseq.xcount_2_dffe_nn0p.db) v(xdut.xseq.xcount_2_dffe_nn0p.net1)
++ v(xdut.xseq.xcount_2_dffe_nn0p.net10) v(xdut.xseq.xcount_2_dffe_nn0p.net11)
++ v(xdut.xseq.xcount_2_dffe_nn0p.net12) v(xdut.xseq.xcount_2_dffe_nn0p.net2)
++ v(xdut.xseq.xcount_2_dffe_nn0p.net3) v(xdut.xseq.xcount_2_dffe_nn0p.net4)
++ v(xdut.xseq.xcount_2_dffe_nn0p.net5) v(xdut.xseq.xcount_2_dffe_nn0p.net6)
++ v(xdut.xseq.xcount_2_dffe_nn0p.net7) v(xdut.xseq.xcount_2_dffe_nn0p.net8)
++ v(xdut.xseq.xcount_2_dffe_nn0p.net9) v(xdut.xseq.xcount_3_dffe_nn0p.clkneg)
++ v(xdut.xseq.xcount_3_dffe_nn0p.clkpos) v(xdut.xseq.xcount_3_dffe_nn0p.db)
++ v(xdut.xseq.xcount_3_dffe_nn0p.net1) v(xdut.xseq.xcount_3_dffe_nn0p.net10)
++ v(xdut.xseq.xcount_3_dffe_nn0p.net11) v(xdut.xseq.xcount_3_dffe_nn0p.net12)
++ v(xdut.xseq.xcount_3_dffe_nn0p.net2) v(xdut.xseq.xcount_3_dffe_nn0p.net3)
++ v(xdut.xseq.xcount_3_dffe_nn0p.net4) v(xdut.xseq.xcount_3_dffe_nn0p.net5)
++ v(xdut.xseq.xcount_3_dffe_nn0p.net6) v(xdut.xseq.xcount_3_dffe_nn0p.net7)
++ v(xdut.xseq.xcount_3_dffe_nn0p.net8) v(xdut.xseq.xcount_3_dffe_nn0p.net9)
++ v(xdut.xseq.xcount_4_dffe_nn0p.clkneg) v(xdut.xseq.xcount_4_dffe_nn0p.clkpos)
++ v(xdut.xseq.xcount_4_dffe_nn0p.db) v(xdut.xseq.xcount_4_dffe_nn0p.net1)
++ v(xdut.xseq.xcount_4_dffe_nn0p.net10) v(xdut.xseq.xcount_4_dffe_nn0p.net11)
++ v(xdut.xseq.xcount_4_dffe_nn0p.net12) v(xdut.xseq.xcount_4_dffe_nn0p.net2)
++ v(xdut.xseq.xcount_4_dffe_nn0p.net3) v(xdut.xseq.xcount_4_dffe_nn0p.net4)
++ v(xdut.xseq.xcount_4_dffe_nn0p.net5) v(xdut.xseq.xcount_4_dffe_nn0p.net6)
++ v(xdut.xseq.xcount_4_dffe_nn0p.net7) v(xdut.xseq.xcount_4_dffe_nn0p.net8)
++ v(xdut.xseq.xcount_4_dffe_nn0p.net9) v(xdut.xseq.xen_meta_dff_nn0.clkneg)
++ v(xdut.xseq.xen_meta_dff_nn0.clkpos) v(xdut.xseq.xen_meta_dff_nn0.db)
++ v(xdut.xseq.xen_meta_dff_nn0.net1) v(xdut.xseq.xen_meta_dff_nn0.net10)
++ v(xdut.xseq.xen_meta_dff_nn0.net11) v(xdut.xseq.xen_meta_dff_nn0.net12)
++ v(xdut.xseq.xen_meta_dff_nn0.net2) v(xdut.xseq.xen_meta_dff_nn0.net3)
++ v(xdut.xseq.xen_meta_dff_nn0.net4) v(xdut.xseq.xen_meta_dff_nn0.net5)
++ v(xdut.xseq.xen_meta_dff_nn0.net6) v(xdut.xseq.xen_meta_dff_nn0.net7)
++ v(xdut.xseq.xen_meta_dff_nn0.net8) v(xdut.xseq.xen_meta_dff_nn0.net9)
++ v(xdut.xseq.xen_meta_dff_nn0_1.net1) v(xdut.xseq.xen_meta_dff_nn0_1.net2)
++ v(xdut.xseq.xen_meta_dff_nn0_1.net3) v(xdut.xseq.xready_dffe_nn0p.clkneg)
++ v(xdut.xseq.xready_dffe_nn0p.clkpos) v(xdut.xseq.xready_dffe_nn0p.db)
++ v(xdut.xseq.xready_dffe_nn0p.net1) v(xdut.xseq.xready_dffe_nn0p.net10)
++ v(xdut.xseq.xready_dffe_nn0p.net11) v(xdut.xseq.xready_dffe_nn0p.net12)
++ v(xdut.xseq.xready_dffe_nn0p.net2) v(xdut.xseq.xready_dffe_nn0p.net3)
++ v(xdut.xseq.xready_dffe_nn0p.net4) v(xdut.xseq.xready_dffe_nn0p.net5)
++ v(xdut.xseq.xready_dffe_nn0p.net6) v(xdut.xseq.xready_dffe_nn0p.net7)
++ v(xdut.xseq.xready_dffe_nn0p.net8) v(xdut.xseq.xready_dffe_nn0p.net9)
++ v(xdut.xseq.xstate_0_dff_nn0.clkneg) v(xdut.xseq.xstate_0_dff_nn0.clkpos)
++ v(xdut.xseq.xstate_0_dff_nn0.db) v(xdut.xseq.xstate_0_dff_nn0.net1)
++ v(xdut.xseq.xstate_0_dff_nn0.net10) v(xdut.xseq.xstate_0_dff_nn0.net11)
++ v(xdut.xseq.xstate_0_dff_nn0.net12) v(xdut.xseq.xstate_0_dff_nn0.net2)
++ v(xdut.xseq.xstate_0_dff_nn0.net3) v(xdut.xseq.xstate_0_dff_nn0.net4)
++ v(xdut.xseq.xstate_0_dff_nn0.net5) v(xdut.xseq.xstate_0_dff_nn0.net6)
++ v(xdut.xseq.xstate_0_dff_nn0.net7) v(xdut.xseq.xstate_0_dff_nn0.net8)
++ v(xdut.xseq.xstate_0_dff_nn0.net9) v(xdut.xseq.xstate_1_dffe_nn0p.clkneg)
++ v(xdut.xseq.xstate_1_dffe_nn0p.clkpos) v(xdut.xseq.xstate_1_dffe_nn0p.db)
++ v(xdut.xseq.xstate_1_dffe_nn0p.net1) v(xdut.xseq.xstate_1_dffe_nn0p.net10)
++ v(xdut.xseq.xstate_1_dffe_nn0p.net11) v(xdut.xseq.xstate_1_dffe_nn0p.net12)
++ v(xdut.xseq.xstate_1_dffe_nn0p.net2) v(xdut.xseq.xstate_1_dffe_nn0p.net3)
++ v(xdut.xseq.xstate_1_dffe_nn0p.net4) v(xdut.xseq.xstate_1_dffe_nn0p.net5)
++ v(xdut.xseq.xstate_1_dffe_nn0p.net6) v(xdut.xseq.xstate_1_dffe_nn0p.net7)
++ v(xdut.xseq.xstate_1_dffe_nn0p.net8) v(xdut.xseq.xstate_1_dffe_nn0p.net9)
++ v(xdut.xseq.xstate_2_dffe_nn0p.clkneg) v(xdut.xseq.xstate_2_dffe_nn0p.clkpos)
++ v(xdut.xseq.xstate_2_dffe_nn0p.db) v(xdut.xseq.xstate_2_dffe_nn0p.net1)
++ v(xdut.xseq.xstate_2_dffe_nn0p.net10) v(xdut.xseq.xstate_2_dffe_nn0p.net11)
++ v(xdut.xseq.xstate_2_dffe_nn0p.net12) v(xdut.xseq.xstate_2_dffe_nn0p.net2)
++ v(xdut.xseq.xstate_2_dffe_nn0p.net3) v(xdut.xseq.xstate_2_dffe_nn0p.net4)
++ v(xdut.xseq.xstate_2_dffe_nn0p.net5) v(xdut.xseq.xstate_2_dffe_nn0p.net6)
++ v(xdut.xseq.xstate_2_dffe_nn0p.net7) v(xdut.xseq.xstate_2_dffe_nn0p.net8)
++ v(xdut.xseq.xstate_2_dffe_nn0p.net9)
 
 .control
 set filetype=binary

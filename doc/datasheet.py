@@ -17,6 +17,8 @@ SOURCES = {
     "seq_flow": "routed gates",
 }
 MACRO_SOURCE = "drawn cells extracted"
+# a configuration whose every figure comes from one circuit
+CONFIG_SOURCES = {"macro": "whole macro extracted"}
 
 
 class DatasheetError(Exception):
@@ -105,7 +107,7 @@ def table(configs):
                     cells.append(f"{value:.4g}")
                 else:
                     cells.append("")
-            source = SOURCES.get(bench, MACRO_SOURCE)
+            source = CONFIG_SOURCES.get(config.stem) or SOURCES.get(bench, MACRO_SOURCE)
             verdict = verdicts.get(row.get("about", row["name"]), verdicts.get(row["name"], "not run"))
             lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
                          + " | ".join(cells) + f" | {source} | {verdict} |")

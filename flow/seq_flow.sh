@@ -29,6 +29,14 @@ if ! "${orfs[@]}" > "$work/flow.log" 2>&1; then
     exit 1
 fi
 
+# the block's abstract for the macro's layout: bh_seq.lef (supply straps and pins, every layer
+# that holds a shape obstructed) and a timing model at each corner, beside 6_final.gds
+if ! "${orfs[@]}" generate_abstract > "$work/abstract.log" 2>&1; then
+    tail -n 20 "$work/abstract.log" >&2
+    echo "seq_flow: the abstract failed, see $work/abstract.log" >&2
+    exit 1
+fi
+
 slow=$("${orfs[@]}" --no-print-directory print-SLOW_LIB_FILES | sed -n 's/^SLOW_LIB_FILES: //p')
 fast=$("${orfs[@]}" --no-print-directory print-FAST_LIB_FILES | sed -n 's/^FAST_LIB_FILES: //p')
 results=$work/results/ihp-sg13g2/bh_seq/base

@@ -1,52 +1,23 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-out=${1:?usage: flow/seq_netlist.sh OUT}
+# The sequencer as the benches simulate it: the routed block of the OpenROAD flow
+# (flow/seq_flow.sh, in FOLDER), written out as a SPICE subcircuit of the kit's cells with its
+# clock buffers, tie cells and fill cells. The build runs it with FOLDER build/flow/seq, whose
+# results/ihp-sg13g2/bh_seq/base holds the block's 6_final.gds and bh_seq.lef for the layout.
+# Without FOLDER the flow runs beside OUT, so a trial netlist leaves the build's flow alone.
+#
+# Trial netlists only: SEQ_DONT_USE adds cell patterns to the flow's DONT_USE_CELLS, and
+# SEQ_TALL_STACKS=1 allows the cells with three or more devices in series again
+# (flow/orfs/config.mk reads both).
+
+out=${1:?usage: flow/seq_netlist.sh OUT [FOLDER]}
 root=$(cd "$(dirname "$0")/.." && pwd)
-stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
-liberty=$stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
+work=${2:-${out%.spice}_flow}
+kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-# single-drive cells only: the weakest drivers keep the edges into the analog blocks slow
-skip=""
-for pattern in '*_2' '*_4' '*_8' '*_16' 'sg13g2_decap_*' 'sg13g2_fill_*' 'sg13g2_dlygate*' \
-               'sg13g2_sighold' 'sg13g2_antennanp' 'sg13g2_*lgcp_1' 'sg13g2_sdf*' 'sg13g2_dl[hl]*' \
-               'sg13g2_tie*'; do
-    skip="$skip -dont_use $pattern"
-done
-
-# no stack taller than two: the inner nodes of a stack float while its devices are off, and a
-# nor3 node reached 1.57 V when its gates switched
-tall=""
-for pattern in 'sg13g2_nor3*' 'sg13g2_nor4*' 'sg13g2_nand3*' 'sg13g2_nand4*' 'sg13g2_or3*' 'sg13g2_or4*' \
-               'sg13g2_and3*' 'sg13g2_and4*' 'sg13g2_a2*' 'sg13g2_o21ai*' 'sg13g2_mux*' 'sg13g2_xor*' 'sg13g2_xnor*'; do
-    tall="$tall -dont_use $pattern"
-done
-if [ "${SEQ_TALL_STACKS:-0}" != 1 ]; then
-    skip="$skip$tall"
-fi
-
-# trial netlists only: SEQ_DONT_USE adds patterns, SEQ_TALL_STACKS=1 allows the tall stacks again
-read -ra extra <<< "${SEQ_DONT_USE:-}"
-for pattern in "${extra[@]}"; do
-    skip="$skip -dont_use $pattern"
-done
-
-# state encoding is kept as written, because bias_on and run are state bits
-cd "$root"
-yosys -q -l "$work/yosys.log" -p "
-read_liberty -lib $liberty
-read_slang hdl/bh_seq.sv
-hierarchy -check -top bh_seq
-synth -top bh_seq -flatten -nofsm
-dfflibmap -liberty $liberty $skip
-abc -liberty $liberty $skip
-opt_merge -share_all
-opt_clean -purge
-check -assert
-tee -o $work/stat.txt stat -liberty $liberty
-write_json $work/bh_seq.json
-"
-
-python3 flow/seq_spice.py "$work/bh_seq.json" "$stdcell/spice/sg13g2_stdcell.spice" "$out"
+mkdir -p "$(dirname "$out")"
+# the flow prints its slack and violations; a flow that fails or whose figures can't be read
+# writes no netlist
+bash "$root/flow/seq_flow.sh" "$work"
+python3 "$root/flow/seq_spice.py" "$work/results/ihp-sg13g2/bh_seq/base/6_final_pg.v" "$kit" "$out"

@@ -98,3 +98,11 @@ def test_missing_or_garbled_input_fails(tmp_path):
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
     sheet.write_text("no markers\n")
     assert run(sheet, f"{config}={spec}").returncode != 0
+
+
+def test_rows_of_the_macro_configuration_are_marked_whole_macro(tmp_path):
+    config, spec, sheet = case(tmp_path, "power,typical,0.5,mW,layout\n")
+    macro = tmp_path / "macro.toml"
+    macro.write_text(config.read_text())
+    assert run(sheet, f"{macro}={spec}").returncode == 0
+    assert rows(sheet)["power"][6] == "whole macro extracted"

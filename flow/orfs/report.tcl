@@ -8,6 +8,10 @@ foreach name {RESULTS_DIR REPORTS_DIR SEQ_SDC SLOW_LIB_FILES FAST_LIB_FILES} {
 
 read_db $::env(RESULTS_DIR)/6_final.odb
 
+# The routed netlist that the benches simulate (flow/seq_spice.py): every instance, fill cells
+# included, with its supply pins. The flow's own 6_final.v leaves the fill cells out.
+write_verilog -include_pwr_gnd $::env(RESULTS_DIR)/6_final_pg.v
+
 # both corners in one session, each with its own Liberty
 define_corners slow fast
 foreach lib $::env(SLOW_LIB_FILES) {

@@ -28,8 +28,10 @@ wake-up.
 The four analog leaf cells are drawn, and every bench simulates them from
 their extracted layouts (capacitance only, with each group of parallel fingers
 merged into one device, doc/notes/extraction-parallel-fingers.md). The
-sequencer is simulated as the kit's standard-cell transistors, and the wires
-between the blocks are estimates (benches/analog_loads.inc). The figures below
+sequencer is simulated as the kit's transistor cells of its routed block, and
+the wires between the blocks are estimates (benches/analog_loads.inc), set to
+the drawn routes where those are longer. signoff/macro.toml runs the whole
+macro extracted as one netlist (The macro, below). The figures below
 come from `signoff run signoff/bursthold.toml` on this design, the feedthrough
 row's worst over its six mismatch samples. Corners are typical (tt, 1.20 V,
 27 C), slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
@@ -122,9 +124,55 @@ wide-metal spacing rules on each GDS, and `make layout-png` draws the pictures.
 |---|---|---|
 | ![bh_follower layout](doc/bh_follower_layout.png) | ![bh_bias layout](doc/bh_bias_layout.png) | ![bh_clkgen layout](doc/bh_clkgen_layout.png) |
 
-The macro itself is not drawn yet: spice/bursthold.spice is its connectivity
-over the leaf cells and the sequencer, which is the schematic that its layout
-will be checked against.
+### The macro
+
+layout/bursthold.py places the five blocks as instances of their own GDS (the
+four leaf cells and the sequencer's routed block) and draws the wires between
+them, the supply rails, a ptap1 ring around the sequencer and the pins. It also
+writes the macro's LEF abstract. The macro measures 266.08 um by 154.78 um
+(41 185 um2). The kit's KLayout DRC finds no error in it, netgen LVS matches it
+against spice/bursthold.spice over the leaf netlists and the routed sequencer,
+and signoff's lef check accepts its abstract (`signoff run signoff/macro.toml`).
+
+| block | place, lower left to upper right (um) |
+|---|---|
+| bh_core | (43.44, 1) to (222.64, 78.35) |
+| bh_follower on hp, mirrored | (1, 33.20) to (40.44, 74.35) |
+| bh_follower on hn | (225.64, 33.20) to (265.08, 74.35) |
+| bh_clkgen, above the core's phase entry | (110.03, 95.65) to (156.05, 114.55) |
+| bh_bias | (162.05, 95.65) to (253.02, 134.80) |
+| bh_seq, inside a ptap1 ring on vss | (5, 98.15) to (55.4, 147.29) |
+
+| pin | edge | metal |
+|---|---|---|
+| in_p, in_n | bottom | Metal3 |
+| out_p | left | Metal3 |
+| out_n | right | Metal3 |
+| clk, en, ready | top | Metal3 |
+| vdd, vss | rails across the whole width, reachable from above | TopMetal2 |
+
+The halves of the core, the followers, the hold-node routes and the outputs are
+mirrored about the core's centre line, the phase lines drop straight from the
+clock generator to the core's phase entry (17.9 um each), and vbp splits on the
+centre line into two equal branches. The drawn routes of vbp (73.9 fF) and
+bias_on (17.1 fF) are longer than the first estimates, so the fixtures of
+signoff/bursthold.toml carry those values; the other routes are shorter than
+their estimates (doc/notes/layout-macro-route-loads.md).
+
+signoff/macro.toml simulates the macro extracted whole, wires between the
+blocks included, with only the n-well junctions added. Its row is the function
+record from enable, and the same run prints the wake-up:
+
+| figure | limit | typical | slow | fast | drawn cells, wires estimated |
+|---|---|---|---|---|---|
+| function, 32-sample sine fit (mV) | at most 4 | @@MF_T@@ | @@MF_S@@ | @@MF_F@@ | @@F_T@@ / @@F_S@@ / @@F_F@@ |
+| ready (ns) | printed | @@MR_T@@ | @@MR_S@@ | @@MR_F@@ | 613 at every corner (wakeup) |
+| output on its sine within 1 mV (ns) | printed | @@MS_T@@ | @@MS_S@@ | @@MS_F@@ | 579.9 for a 0.3 V DC input (wakeup) |
+
+The planted fault of the assembly script (tests/faults/macro_vbp_one_follower.patch)
+leaves vbp off one follower, and LVS refuses it.
+
+![bursthold layout](doc/bursthold_layout.png)
 
 ### The sequencer
 
@@ -134,18 +182,23 @@ ready against the counts of every wake-up and power-down, and the held output
 after ready. A reset test in Icarus counts unknown outputs. Both give zero
 (bench seq_sim). `make seq-slips`, outside CI, runs the bench on
 copies of the RTL and the model with one-line slips, and
-doc/notes/seq-bench.md lists what each gives. The stock OpenROAD flow takes the RTL through Yosys with
-read_slang to a routed block on sg13g2_stdcell (bench seq_flow,
-flow/seq_flow.sh), with the slow and fast corners and a 5% derate: the worst
-setup slack is 4.30 ns, the worst hold slack 0.019 ns, and there is no DRC,
-antenna or unrouted violation (doc/notes/seq-flow.md).
+doc/notes/seq-bench.md lists what each gives. The stock OpenROAD flow takes the
+RTL through Yosys with read_slang to a routed block of 50.40 um by 49.14 um on
+sg13g2_stdcell (flow/seq_flow.sh), with single-drive cells, no stack taller than
+two, fill cells alone and no power ring: Metal1 rails with Metal4 and Metal5
+straps, which the macro's supply reaches from above. With the slow and fast
+corners and a 5% derate the worst setup slack is 4.42 ns and the worst hold
+slack 0.018 ns, and there is no DRC, antenna or unrouted violation (bench
+seq_flow, doc/notes/seq-flow.md).
 
-The macro benches simulate the sequencer as synthesised by flow/seq_netlist.sh
-(42 cells, one clock inverter, no buffers), while the routed block that the
-flow rows judge has 36 gates of the same kinds in place of 31, one clock
-inverter for each register, three clock-tree buffers, a fanout buffer on en, a
-tie cell and fill cells. The two netlists have not been checked for
-equivalence.
+The macro benches simulate that routed block: flow/seq_netlist.sh runs the
+flow and writes its final netlist, with the clock-tree buffers, the tie cell
+and the fill cells, as the kit's transistor cells (cells/bh_seq.spice, 60 cells
+and 98 fill cells, compared with the built one by signoff's rebuilt check). en
+drives the ten flops' resets without a buffer, because a buffer's 0.2 ns edge
+kicks their reset stacks further past the rails than the pin's own edge
+(doc/notes/seq-routed-netlist.md). The same netlist is the sequencer in the
+macro's LVS schematic.
 
 ### The model
 
@@ -281,7 +334,7 @@ finger a device, made a chain bench over five times slower.
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells and symbols, and the generated sequencer netlist |
-| layout/ | the leaf cells' layout scripts, the extraction's finger merge and the own layout rules |
+| layout/ | the leaf cells' and the macro's layout scripts, the extraction's finger merge and the own layout rules |
 | spice/ | the macro over the leaf cells |
 | hdl/ | the wake-up sequencer, the real-number model and their testbenches |
 | model/ | the model bench: block decks, fits and the spectra plots |

@@ -157,30 +157,56 @@ the chain, and its rows compare the model with the transistors
 ## Sequencer
 
 The sequencer (hdl/bh_seq.sv) is synthesised to sg13g2_stdcell and routed by
-the stock OpenROAD flow with the slow and fast Liberty corners, a 5% derate and
-fill cells only; the rows flow_setup, flow_hold and flow_violations
-(from routed gates) judge it. The macro's transistor benches simulate the
-synthesised netlist, which has not been checked for equivalence with the
-routed one.
+the stock OpenROAD flow on a 50.40 um by 49.14 um block with the slow and fast
+Liberty corners, a 5% derate and fill cells only; the rows flow_setup,
+flow_hold and flow_violations (from routed gates) judge it. The macro's
+transistor benches and the macro's LVS schematic use that routed netlist
+(cells/bh_seq.spice).
 
 ## Area
 
-The four analog leaf cells are drawn, DRC-clean with the kit's deck and
-LVS-matched with netgen (`signoff run signoff/core.toml`). The macro is not
-drawn yet.
+The macro measures 266.08 um by 154.78 um (41 185 um2), DRC-clean with the
+kit's deck, LVS-matched with netgen and with a LEF abstract that signoff's lef
+check accepts (`signoff run signoff/macro.toml`). Its leaf cells are each
+DRC-clean and LVS-matched as well (`signoff run signoff/core.toml`).
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
+| bursthold | 266.08 | 154.78 | 41 185 |
 | bh_core | 179.2 | 77.3 | 13 860 |
 | bh_follower (placed twice) | 39.4 | 41.2 | 1 623 |
 | bh_bias | 91.0 | 39.2 | 3 561 |
 | bh_clkgen | 46.0 | 18.9 | 870 |
+| bh_seq (routed block) | 50.4 | 49.1 | 2 477 |
+
+| pin | edge | metal |
+|---|---|---|
+| in_p, in_n | bottom | Metal3 |
+| out_p | left | Metal3 |
+| out_n | right | Metal3 |
+| clk, en, ready | top | Metal3 |
+| vdd, vss | rails across the whole width, reachable from above | TopMetal2 |
+
+![bursthold layout](bursthold_layout.png)
 
 ![bh_core layout](bh_core_layout.png)
 
 ![bh_follower layout](bh_follower_layout.png)
 ![bh_bias layout](bh_bias_layout.png)
 ![bh_clkgen layout](bh_clkgen_layout.png)
+
+## Whole macro extracted
+
+signoff/macro.toml simulates the macro extracted as one netlist, its wires
+included, from enable with a full-scale 8.75 MHz sine. Beside it are the same
+figures on the drawn cells with estimated wires, from signoff/bursthold.toml
+(function, and wakeup with a 0.3 V DC input).
+
+| figure | typical | slow | fast | drawn cells, wires estimated (typical / slow / fast) |
+|---|---|---|---|---|
+| function, 32-sample sine fit (mV), at most 4 | @@MF_T@@ | @@MF_S@@ | @@MF_F@@ | @@F_T@@ / @@F_S@@ / @@F_F@@ |
+| ready (ns) | @@MR_T@@ | @@MR_S@@ | @@MR_F@@ | 613 / 613 / 613 |
+| output within 1 mV of its final course (ns) | @@MS_T@@ | @@MS_S@@ | @@MS_F@@ | 579.9 / 579.9 / 579.9 |
 
 ## What is not met
 

@@ -4,11 +4,17 @@ The sequencer is taken from hdl/bh_seq.sv to a routed block by the stock
 OpenROAD-flow-scripts flow in $FLOW_HOME, on the ihp-sg13g2 platform with
 sg13g2_stdcell. `bash flow/seq_flow.sh [FOLDER]` (default build/flow/seq, and
 `make seq-flow` from flow/flow.mk) removes the previous results in the folder,
-runs `make -f $FLOW_HOME/Makefile` with flow/orfs/config.mk, and then times and
-checks 6_final.odb in an OpenROAD run of its own (flow/orfs/report.tcl). It
-prints setup_slack_ns, hold_slack_ns and violations for the rows flow_setup,
-flow_hold and flow_violations, and exits non-zero when a flow step fails or a
-figure cannot be read.
+runs `make -f $FLOW_HOME/Makefile` with flow/orfs/config.mk, writes the block's
+abstract (`make generate_abstract`), and then times and checks 6_final.odb in
+an OpenROAD run of its own (flow/orfs/report.tcl), which also writes the routed
+netlist with every instance and its supply pins (6_final_pg.v). It prints
+setup_slack_ns, hold_slack_ns and violations for the rows flow_setup, flow_hold
+and flow_violations, and exits non-zero when a flow step fails or a figure
+cannot be read.
+
+`bash flow/seq_netlist.sh OUT [FOLDER]` runs the same script and writes that
+netlist as the SPICE subcircuit bh_seq (flow/seq_spice.py), so the sequencer
+that the benches simulate is the routed block (doc/notes/seq-routed-netlist.md).
 
 ## Configuration
 
@@ -17,10 +23,11 @@ figure cannot be read.
 | front end | SYNTH_HDL_FRONTEND = slang (Yosys read_slang) |
 | timing corners | CORNERS = slow fast, the platform's sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C |
 | derate | set_timing_derate -early 0.95 and -late 1.05, in the SDC, so every step and the final timing use it |
-| cells | DONT_USE_CELLS with the patterns of flow/seq_netlist.sh, except tie, fill and antenna cells |
+| cells | DONT_USE_CELLS: single drive, no latches, scan flops or delay cells, no stack taller than two; tie, fill and antenna cells usable |
 | fill | FILL_CELLS = sg13g2_fill_1, _2, _4 and _8, no decap |
 | ports | DONT_BUFFER_PORTS = 1 |
-| die | 141 by 145 um, core 100.80 by 102.06 um at (20.16, 22.68) |
+| die | 50.40 by 49.14 um, core 40.80 by 41.58 um at (4.80, 3.78): 85 sites by 11 rows |
+| power grid | flow/orfs/pdn.tcl: no ring; Metal1 rails, Metal4 and Metal5 straps, which are the VDD and VSS pins |
 | clock tree | CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100 |
 | hold margin | HOLD_SLACK_MARGIN = 0 (see below) |
 | seed and threads | OR_SEED = 7, NUM_CORES = 2 |
@@ -37,7 +44,7 @@ flow/orfs/constraint.sdc holds the clock, the port constraints and the derate.
 | port | constraint |
 |---|---|
 | clk | 25 ns, 0.1 ns uncertainty, driven by sg13g2_buf_1 |
-| en | driven by sg13g2_buf_1, set_max_delay 5 ns with -ignore_clock_latency, hold false |
+| en | 4.4 kohm drive, 0.6 ns input transition, set_max_delay 5 ns with -ignore_clock_latency, hold false, fanout at most 10, capacitance at most 0.3 pF |
 | bias_on, run, ready | 10 fF load, output delay 2 ns (max) and 0 ns (min) to the rising edge of clk |
 
 The registers switch on the falling edge of clk. bias_on and run go to bh_bias
@@ -49,43 +56,115 @@ macro.
 en is asynchronous to clk. It clears every register at once, and on its release
 only en_meta's input differs from its reset value, so the release passes the
 two-flop synchroniser and no recovery or removal check on en is a real path.
-The 5 ns bound keeps the reset net within a fifth of a period and lets the flow
-repair its fanout.
+The 5 ns bound keeps the reset net within a fifth of a period.
+
+en drives the ten RESET_B pins without a buffer, because a buffer's sharp edge
+pushes the flops' reset stacks further past the supply
+(doc/notes/stress-kit-cell-stacks.md, the reset edge in the routed block). A
+driving cell on the port brings the Liberty's default fanout of 8 with it, and
+OpenSTA keeps the tighter of that and any limit set on the port, so en has no
+driving cell. Its drive is sg13g2_buf_1's resistance at the slow corner (4.4 kohm,
+the slope of its rise delay against load), its input transition the 20 to 80%
+time of the benches' 1 ns edge, and its capacitance limit buf_1's 0.3 pF. Only
+the fanout limit is raised, to the ten pins, on this one port.
 
 ## Results
 
-From `bash flow/seq_flow.sh build/flow/seq`, and the same figures from the
-flow's command bench in signoff (`signoff sim CONFIG seq_flow`):
+From `make seq` (`bash flow/seq_netlist.sh build/seq/bh_seq.spice build/flow/seq`).
+A second run of it and one in build/seq_work/unbuffered gave the same netlist
+byte for byte, and the flow's command bench in signoff (`signoff sim
+signoff/bursthold.toml seq_flow`, 66 s) the same figures:
 
 | figure | value | row |
 |---|---|---|
-| setup_slack_ns | 4.2988 | flow_setup, at least 0 |
-| hold_slack_ns | 0.0188 | flow_hold, at least 0 |
+| setup_slack_ns | 4.4213 | flow_setup, at least 0 |
+| hold_slack_ns | 0.0184 | flow_hold, at least 0 |
 | violations | 0 (detailed-route DRC 0, antenna 0, unrouted nets 0) | flow_violations, exactly 0 |
 
-The worst setup slack is en's bound at the slow corner (0.398 ns to RESET_B
-plus 0.303 ns recovery time against 5 ns). The worst clocked path is the ready
-output, with 9.561 ns. The worst hold check is en_meta to state[0] at the fast
-corner, a direct Q-to-D connection with 18 ps of clock skew, which keeps
-0.019 ns after the 0.1 ns uncertainty.
+The worst setup slack is en's 5 ns bound at the slow corner: 0.281 ns from the
+port to the RESET_B pins (state[0], ready, count[0]) and 0.297 ns of recovery
+time. The worst hold check is en_meta to state[0] at the fast corner, a direct
+Q-to-D connection, with 0.018 ns after the 0.1 ns uncertainty. The next is
+count[4] onto itself with 0.087 ns. seq_electrical.rpt lists no slew,
+capacitance or fanout violator.
 
-The script took 65.1 and 66.2 s of wall time (72.8 s user, 15.4 s system,
-0.6 GB peak in the second) with NUM_CORES=2, while other jobs kept the load
-average of the eight-core machine between 4 and 5.6
-(`/usr/bin/time bash flow/seq_flow.sh build/flow/seq`). The flow steps take 23
-to 27 s of it, 11 to 14 s in detailed routing and 8 s in global routing, and the
-rest goes to start-up, the GDS merge and the final checks. The signoff command
-bench took 74.6 s.
+The cell area is 864 um2, 51% of the 1696 um2 core. The kit's KLayout DRC
+(run_drc.py, one thread, density left out because the block is a part of the
+macro's tile) finds no error in 6_final.gds in 30 s, and layout/rules.py passes
+it (LU.b farthest N+ 1.631 um from a tie, no wide-line space violation).
+
+`make seq` took 57.3 s of wall time (54.2 s user, 12.1 s system) at a load
+average of about 7 on the eight cores. Of the flow's 16 s of steps, global
+routing takes 5 s and detailed routing 8 s. The rest is start-up, the
+abstract, the GDS merge and the final checks.
+
+With a buffer on en (the SDC's driving cell on en as well as on clk), the same
+die gave setup 4.2966 ns, hold 0.0245 ns and no violation. With the earlier die
+of 141 by 145 um and the platform's ring, the figures were setup 4.2988 ns, hold
+0.0188 ns and no violation.
+
+## Die and power grid
+
+The platform's grid (flow/platforms/ihp-sg13g2/pdn.tcl) puts a TopMetal1 and
+TopMetal2 ring 4.5 um outside a core of 100 um or more, which set the earlier
+die of 141 by 145 um for a block of 871 um2 (864 um2 now). flow/orfs/pdn.tcl replaces it:
+
+| layer | what | width, pitch |
+|---|---|---|
+| Metal1 | rails along the rows (followpins) | 0.44 um, the platform's |
+| Metal4 | straps up the block, over all 11 rows, through Via1 to Via3 onto the rails | 1.2 um; VSS at x 9.24 and 29.40, VDD at 19.32 and 39.48 um |
+| Metal5 | straps across the core, through Via4 onto the Metal4 straps | 1.64 um; VSS at y 6.78, 21.90 and 37.02, VDD at 14.34, 29.46 and 44.58 um |
+
+Both strap layers are block pins (define_pdn_grid -pins {Metal4 Metal5}), so
+the LEF abstract and the GDS label VDD and VSS on them. The analog blocks bring
+their supplies out on Metal3 to Metal5, so the macro's supply straps can run on
+TopMetal1 and drop onto them and onto the sequencer alike: over the block a
+TopMetal1 strap lands on the Metal5 straps of its net with TopVia1 (1.64 um is
+TopMetal1's own width, room for a via array). TopMetal1 and TopMetal2 stay
+empty over the block. Signals route on Metal2 to Metal5 as before, so Metal5
+over the block is not free for a strap of the macro; the straps end at the
+core's edge, 4.80 um inside the die.
+
+The die keeps 4.80 um to the left and right and 3.78 um below and above the
+core for the pins. The core's corners are on the 0.48 by 3.78 um site grid, so
+the floorplan keeps them as given (IFP-0101: core 4.80, 3.78 to 45.60, 45.36).
+
+## Block outputs for the macro's layout
+
+In FOLDER/results/ihp-sg13g2/bh_seq/base (build/flow/seq for the build):
+
+| file | what |
+|---|---|
+| 6_final.gds | the block with the kit's cells merged in, top cell bh_seq, 50.40 by 49.14 um from (0, 0), pins labelled on Metal2 to Metal5 |
+| bh_seq.lef | abstract: CLASS BLOCK, SIZE 50.4 BY 49.14, the pins below, Metal1 to Metal5 obstructed from y 3.56 up (-bloat_occupied_layers), TopMetal1 and TopMetal2 free |
+| bh_seq_slow.lib, bh_seq_fast.lib | timing models at the two corners |
+| 6_final_pg.v | every instance with its supply pins, which flow/seq_spice.py reads |
+| 6_final.v, 6_final.def, 6_final.odb, 6_final.spef | the flow's own final views |
+
+Pins, in um from the die's lower left corner (the placer chose them; an
+IO_CONSTRAINTS file can fix them once the macro's floorplan says which edge
+faces which block):
+
+| pin | layer | edge | shape |
+|---|---|---|---|
+| clk | Metal3 | left | x 0 to 0.72, y 33.98 to 34.18 |
+| en | Metal3 | left | x 0 to 0.72, y 35.90 to 36.10 |
+| bias_on | Metal2 | top | x 29.72 to 29.92, y 48.42 to 49.14 |
+| ready | Metal2 | top | x 33.08 to 33.28, y 48.42 to 49.14 |
+| run | Metal3 | right | x 49.68 to 50.40, y 17.66 to 17.86 |
+| VDD | Metal5 | straps | x 4.80 to 45.60; y 13.52 to 15.16, 28.64 to 30.28, 43.76 to 45.40 |
+| VDD | Metal4 | straps | y 3.56 to 45.58; x 18.72 to 19.92, 38.88 to 40.08 |
+| VSS | Metal5 | straps | x 4.80 to 45.60; y 5.96 to 7.60, 21.08 to 22.72, 36.20 to 37.84 |
+| VSS | Metal4 | straps | y 3.56 to 45.58; x 8.64 to 9.84, 28.80 to 30.00 |
 
 ## Routed and simulated netlists
 
-The macro benches simulate cells/bh_seq.spice, which flow/seq_netlist.sh
-writes. The routed block comes from the flow's own synthesis (its ABC speed
-script, no opt_merge -share_all) and from placement, clock tree and repair.
-Both use the same logic cells, single drive with no stack taller than two.
-The two netlists have not been compared for equivalence.
+The macro benches simulate the routed block (cells/bh_seq.spice). Before, they
+simulated a Yosys mapping of the same RTL (flow/seq_netlist.sh then, 42 cells). The
+routed block comes from the flow's own synthesis (its ABC speed script, no
+opt_merge -share_all) and from placement, clock tree and repair:
 
-| cell | cells/bh_seq.spice | routed |
+| cell | Yosys mapping (before) | routed |
 |---|---|---|
 | sg13g2_dfrbpq_1 | 10 | 10 |
 | sg13g2_nand2_1 | 5 | 16 |
@@ -96,21 +175,15 @@ The two netlists have not been compared for equivalence.
 | sg13g2_or2_1 | 0 | 5 |
 | sg13g2_inv_1, clock | 1 | 10 |
 | sg13g2_buf_1, clock tree | 0 | 3 |
-| sg13g2_buf_1, fanout of en | 0 | 1 |
 | sg13g2_tiehi (en_meta's input) | 0 | 1 |
-| cells without fill | 42 | 61 |
-| fill (fill_1, _2, _4, _8) | 0 | 694 (12, 35, 17, 630) |
+| cells without fill | 42 | 60 |
+| fill (fill_1, _2, _4, _8) | 0 | 98 (23, 18, 14, 43) |
 | decap, antenna diode, tap | 0 | 0 |
 
-The flow's synthesis also leaves one clock inverter, and the clock tree step
-(repair_clock_inverters) copies it beside each register. cells/bh_seq.spice
-ties en_meta's input to vdd directly, where the flow places a tie cell.
-
-For the README: the macro benches simulate the sequencer as synthesised by
-flow/seq_netlist.sh (42 cells, one clock inverter, no buffers), while the
-routed block that the flow rows judge has 36 gates of the same kinds in place
-of 31, one clock inverter for each register, three clock-tree buffers, a
-fanout buffer on en, a tie cell and fill cells.
+The flow's synthesis leaves one clock inverter, and the clock tree step
+(repair_clock_inverters) copies it beside each register. en drives its ten
+RESET_B pins directly (see Constraints). The routed gate netlist (6_final.v with the kit's Verilog models) passes the
+sequencer's RTL bench and reset test (doc/notes/seq-routed-netlist.md).
 
 ## Hold repair without delay cells
 
@@ -118,18 +191,10 @@ With HOLD_SLACK_MARGIN = 0.05 the flow reported "Unable to repair all hold
 checks within margin" (RSZ-0064) after clock tree synthesis and after global
 routing, at 0.021 and 0.022 ns on state[0]. An interactive repair_timing -hold
 run on 4_1_cts.odb inserted sg13g2_dlygate4sd3_1 when delay cells were allowed,
-and inserted nothing when they were kept out as in flow/seq_netlist.sh,
-although sg13g2_buf_1 was allowed. HOLD_SLACK_MARGIN is now 0 and the 0.1 ns clock
-uncertainty is the hold margin. The final hold slack is 0.0188 ns.
-
-## Core size
-
-The first run used CORE_AREA = 20 20 120 120. The floorplan snapped the core to
-the site grid (IFP-0028) and left it at 99.84 by 94.50 um, under the 100 um that
-the power ring needs (setup_slack_ns = 4.1854, hold_slack_ns = 0.0204,
-violations = 0, from `bash flow/seq_flow.sh build/flow/seq`). The core is now
-given as 20 20 121 125 in a die of 141 by 145 um, which snaps to 100.80 by
-102.06 um with at least 20 um to each die edge.
+and inserted nothing when they were kept out as in config.mk, although
+sg13g2_buf_1 was allowed. HOLD_SLACK_MARGIN is now 0 and the 0.1 ns clock
+uncertainty is the hold margin. The final hold slack was 0.0188 ns on the
+earlier die and is 0.0184 ns now.
 
 ## Requirements for CI
 

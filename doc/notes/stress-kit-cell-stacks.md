@@ -23,7 +23,9 @@ does not float.
 ## Attempts
 
 Each attempt is a netlist of the sequencer run with the stress_seq bench at the
-typical corner. The figure is vmax_seq_v.
+typical corner. The figure is vmax_seq_v. These attempts were made on the Yosys
+mapping that the benches simulated before the routed block
+(doc/notes/seq-synthesis.md).
 
 | attempt | aimed at | change | cells | vmax_seq_v | worst device |
 |---|---|---|---|---|---|
@@ -50,17 +52,60 @@ flop's worst drops to 1.460 V. The sequencer's worst then stays at 1.514 V, on
 XN1 of a sg13g2_nand2b_1 while the count runs, so a slowed reset alone would
 not bring the block under 1.32 V, and it was not built into the macro.
 
-| corner | vmax_seq_v of the netlist as kept |
+| corner | vmax_seq_v of the Yosys mapping as kept |
 |---|---|
 | typical | 1.5144 V |
 | slow | 1.5672 V |
 | fast | 1.5631 V |
 
+## The reset edge in the routed block
+
+The routed block of the OpenROAD flow (doc/notes/seq-routed-netlist.md) first
+had a sg13g2_buf_1 on en, because en drives ten RESET_B pins and the Liberty's
+default fanout limit is 8. The buffer gave eight flops a 0.20 ns reset edge
+against the pin's 0.76 ns, and the kick above grew: vmax_seq_v rose to 1.5947 V
+at typical. As the slowed-edge trial above showed, the kick depends on how far
+RESET_B turns XN7 off before net4 turns XN6 off. Each attempt below is a flow run and its netlist in
+stress_seq.
+
+| attempt | change in flow/orfs/constraint.sdc | buffer on en | setup, hold (ns) | violations | cells, fill | vmax_seq_v typical, slow, fast |
+|---|---|---|---|---|---|---|
+| none | en driven by sg13g2_buf_1, as clk | yes | 4.2966, 0.0245 | 0 | 61, 95 | 1.5947, 1.6029, 1.6319 V |
+| 1 | as none, with set_max_fanout 10 on en | yes | 4.2966, 0.0245 | 0 | 61, 95 | the same netlist byte for byte |
+| 2, kept | en with no driving cell: set_drive 4.4 kohm, set_input_transition 0.6 ns, set_max_fanout 10 and set_max_capacitance 0.3 pF on en | no | 4.4213, 0.0184 | 0 | 60, 98 | 1.5223, 1.5672, 1.5547 V |
+
+The first attempt changes nothing. OpenSTA takes a port's fanout limit from its
+driving cell as well as from the SDC, and keeps the tighter, so en still reads
+fanout 10 against 8 and the placer's repair_design still buffers it. In the
+second the port has no driving cell, and its drive stands in for one: buf_1's
+resistance at the slow corner, the 20 to 80% time of the benches' 1 ns edge, and
+buf_1's capacitance limit. repair_design then finds no fanout violation, and the
+final report lists no slew, capacitance or fanout violator, no DRC, antenna or
+unrouted net. At the slow corner en reaches the RESET_B pins in 0.281 ns, against
+0.398 ns through the buffer, hence the better setup slack.
+
+With en on every RESET_B pin, the reset stacks are back at the Yosys mapping's
+figures:
+
+| corner | flop reset stacks (XN5) | vmax_seq_v | worst device |
+|---|---|---|---|
+| typical | 1.5144 V | 1.5223 V | nand2b_1 x72 XN1, drain to source, while the count runs |
+| slow | 1.5672 V | 1.5672 V | dfrbpq_1 XN5 in state[0], en falling in mid-track |
+| fast | 1.5257 V | 1.5547 V | nand2b_1 x72 XN1, drain to source |
+
+The block's worst at typical and fast is now the upper NMOS of a two-input
+stack in the count's decode, the mechanism of the first section, and no longer
+the reset edge. The Yosys mapping's nand2b_1 gates reached 1.514 V at typical
+the same way. In the macro's stress bench at fast the sequencer reaches 1.555 V,
+on the same device, and its flops' reset stacks 1.5257 V.
+
 ## Runs
 
-The trial netlists are written by the synthesis script with two settings for
+The trial netlists were written by the synthesis script with two settings for
 trial runs, or by swapping pins in the committed netlist, and passed to the
-bench with `-D seq=FILE`:
+bench with `-D seq=FILE`. flow/seq_netlist.sh now runs the OpenROAD flow with
+the same two settings, so the first three lines below give routed netlists, and
+the first line runs the routed block:
 
 - as kept: `signoff sim work/stress_blocks.toml stress_seq --corner typical` (also `slow`, `fast`)
 - first netlist: `SEQ_TALL_STACKS=1 bash flow/seq_netlist.sh build/work/stress/trial/seq_first.spice`
@@ -68,3 +113,9 @@ bench with `-D seq=FILE`:
 - attempt 3: `awk '$NF ~ /^sg13g2_(nand2|nor2|and2|or2)_1$/ {t = $3; $3 = $4; $4 = t} 1' cells/bh_seq.spice > build/work/stress/trial/seq_swap.spice`
 - then, for example, `signoff sim work/stress_blocks.toml stress_seq -D seq=build/work/stress/trial/seq_first.spice --corner typical`
 - slowed en edge: `signoff sim work/stress_blocks.toml stress_seq --corner typical --at enable_r=20k`
+- routed block with the buffer on en: `bash flow/seq_netlist.sh build/seq_work/buffered.spice build/seq_work/buffered`
+  with en under the SDC's driving cell; attempt 1 is the same with `set_max_fanout 10 [get_ports en]`
+  (build/seq_work/port_fanout); attempt 2 is the committed SDC (`make seq`)
+- each routed netlist: `signoff sim work/stress_blocks.toml stress_seq -D seq=FILE --corner typical,slow,fast -j 2`,
+  the kept one as cells/bh_seq.spice without -D
+- macro: `signoff sim signoff/bursthold.toml stress --corner fast`
