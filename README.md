@@ -40,19 +40,19 @@ with the run that made it.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.15 | 76.14 | 72.49 | met |
-| third harmonic, same record (dBc) | printed | -77.15 | -76.14 | -72.49 | |
-| second harmonic, same record (dBc) | printed | -114.1 | -112.6 | -129.1 | |
+| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.12 | 76.09 | 72.52 | met |
+| third harmonic, same record (dBc) | printed | -77.12 | -76.09 | -72.52 | |
+| second harmonic, same record (dBc) | printed | -117.1 | -112.9 | -115.3 | |
 | output noise at 85 C, estimate (uV rms) | at most 180 | 153.5 | 146.5 | 161.8 | met |
 | hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -87.84 | -88.62 | -86.91 | met |
-| hold step from its line (mV) | at most 0.5 | 0.0010 | 0.092 | 0.039 | met |
-| droop over the hold (mV) | printed | 0.015 | 0.034 | 0.092 | |
+| hold step from its line (mV) | at most 0.5 | 0.0006 | 0.105 | 0.039 | met |
+| droop over the hold (mV) | printed | 0.015 | 0.036 | 0.092 | |
 | wake-up to 1 mV (ns) | at most 1000 | 580 | 580 | 580 | met |
-| power-down current (uA) | at most 2, fast only | | | 0.91 | met |
-| power (mW) | at most 1.6, typical only | 0.565 | 0.349 | 0.949 | met |
-| largest device voltage (V) | at most 1.32 | 1.516 | 1.567 | 1.563 | not met, out of reach |
+| power-down current (uA) | at most 2, fast only | | | 1.00 | met |
+| power (mW) | at most 1.6, typical only | 0.570 | 0.353 | 0.955 | met |
+| largest device voltage (V) | at most 1.32 | 1.522 | 1.567 | 1.555 | not met, out of reach |
 | reference start (ns) | at most 400 | 177.5 | 248.1 | 132.9 | met |
-| function, 32-sample sine fit (mV) | at most 4 | 0.052 | 0.054 | 0.101 | met |
+| function, 32-sample sine fit (mV) | at most 4 | 0.053 | 0.056 | 0.100 | met |
 
 The function record is the proof that the whole circuit works: the macro with
 every analog block as extracted transistors and the sequencer as kit cells
@@ -74,11 +74,11 @@ at typical, slow and fast:
 
 | block | typical (V) | slow (V) | fast (V) | worst device | own row at 1.32 V |
 |---|---|---|---|---|---|
-| bh_core | 1.230 | 1.190 | 1.342 | Mreset, gate to drain | not met at fast |
-| bh_follower | 1.101 | 0.996 | 1.277 | MB | met |
-| bh_bias | 1.221 | 1.166 | 1.346 | MS1, MS3 | not met at fast |
+| bh_core | 1.230 | 1.191 | 1.342 | Mreset, gate to drain | not met at fast |
+| bh_follower | 1.101 | 0.995 | 1.277 | MB | met |
+| bh_bias | 1.218 | 1.166 | 1.344 | MS1, MS3 | not met at fast |
 | bh_clkgen | 1.288 | 1.253 | 1.392 | MNlatch1b, drain to source | not met at fast |
-| bh_seq (kit cells) | 1.516 | 1.567 | 1.563 | dfrbpq_1 reset stacks | |
+| bh_seq (kit cells) | 1.522 | 1.567 | 1.555 | nand2b_1 while counting, a flop's reset stack at slow | |
 
 What remains at fast is edge overshoot at the 1.32 V supply. Each remaining
 mechanism has three recorded attempts in doc/notes/ (stress-kit-cell-stacks,
@@ -165,9 +165,9 @@ record from enable, and the same run prints the wake-up:
 
 | figure | limit | typical | slow | fast | drawn cells, wires estimated |
 |---|---|---|---|---|---|
-| function, 32-sample sine fit (mV) | at most 4 | @@MF_T@@ | @@MF_S@@ | @@MF_F@@ | @@F_T@@ / @@F_S@@ / @@F_F@@ |
-| ready (ns) | printed | @@MR_T@@ | @@MR_S@@ | @@MR_F@@ | 613 at every corner (wakeup) |
-| output on its sine within 1 mV (ns) | printed | @@MS_T@@ | @@MS_S@@ | @@MS_F@@ | 579.9 for a 0.3 V DC input (wakeup) |
+| function, 32-sample sine fit (mV) | at most 4 | 0.052 | 0.054 | 0.101 | 0.053 / 0.056 / 0.100 |
+| ready (ns) | printed | 613.0 | 613.2 | 612.9 | 613 at every corner (wakeup) |
+| output on its sine within 1 mV (ns) | printed | 579.9 | 579.9 | 579.9 | 579.9 for a 0.3 V DC input (wakeup) |
 
 The planted fault of the assembly script (tests/faults/macro_vbp_one_follower.patch)
 leaves vbp off one follower, and LVS refuses it.
@@ -216,7 +216,7 @@ has the fitted parameters):
 
 | figure | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| model against transistors, 128 samples (dB) | at most 3 | 0.81 | 0.90 | 0.57 | met |
+| model against transistors, 128 samples (dB) | at most 3 | 0.80 | 0.89 | 0.57 | met |
 | model SFDR, 4096 samples, bin 1951, noise on (dBc) | at least 60 | 78.39 | 77.84 | 73.37 | met |
 | model SNDR, same record (dB) | printed | 65.55 | 66.97 | 63.96 | |
 
@@ -229,7 +229,11 @@ and doc/spectrum_fast.png.
 `make mismatch` runs the dynamic record and the hold step with six mismatch
 samples at typical and slow on the drawn cells (doc/mismatch.md). The worst
 SFDR is 75.72 dBc at slow and the worst second harmonic -87.8 dBc, and the hold
-step stays within 0.189 mV of its line.
+step stays within 0.189 mV of its line. The mismatch and crossings tables, the
+datasheet's plots and the model's spectra were run on the drawn cells before
+the macro was drawn, with the sequencer as Yosys mapped it and the first
+estimates of vbp (8 fF) and bias_on (10 fF); the tables above come from the
+sign-off after it.
 
 `make crossings` runs each block's shortest bench at ss with 1.32 V and -40 C,
 ff with 1.14 V and 85 C, ff with 1.32 V and -40 C, and with the passives against
@@ -291,41 +295,42 @@ that failed is on the pending list.
 
 The benches run one ngspice thread each, and .ci/run starts every
 configuration at once on the eight cores. Minutes are the wall time of each
-run of the last whole sign-off (`signoff run signoff/bursthold.toml` and
-`signoff run signoff/core.toml` together, with nothing else on the machine),
-taken from the times at which each run's files were written. With eight runs
-sharing eight cores, a run's wall time is close to its CPU time.
+run in the last .ci/run on a clean clone (1630 s in all), taken from the times
+at which each run's files were written. The three configurations and one more
+macro transient shared the eight cores, so a run's wall time is somewhat above
+its CPU time.
 
-| configuration | bench | circuit | simulated | runs | minutes a run | CPU minutes |
+| configuration | bench | circuit | simulated | runs | minutes a run | minutes in all |
 |---|---|---|---|---|---|---|
-| bursthold | dynamic | macro | 3.96 us | 3 | 10.4 to 11.9 | 33.5 |
-| bursthold | function | macro | 1.56 us | 3 | 3.2 to 3.5 | 9.9 |
-| bursthold | wakeup | macro | 1.51 us | 3 | 3.3 to 3.8 | 10.6 |
-| bursthold | stress | macro | 2.5 us | 3 | 5.0 to 5.7 | 16.3 |
-| bursthold | pdown | macro | 0.5 us | 1 | 0.4 | 0.4 |
-| bursthold | feedthrough | chain | 1.295 us | 18 | 0.9 to 1.5 | 21.3 |
-| bursthold | hold_step | chain | 1.85 us | 3 | 1.8 | 5.4 |
+| bursthold | dynamic | macro | 3.96 us | 3 | 14.3 to 15.5 | 44.8 |
+| bursthold | function | macro | 1.56 us | 3 | 3.8 to 4.4 | 12.6 |
+| bursthold | wakeup | macro | 1.51 us | 3 | 4.1 to 5.2 | 14.2 |
+| bursthold | stress | macro | 2.5 us | 3 | 6.8 to 7.3 | 21.2 |
+| bursthold | pdown | macro | 0.5 us | 1 | 0.5 | 0.5 |
+| bursthold | feedthrough | chain | 1.295 us | 18 | 1.0 to 1.9 | 27.4 |
+| bursthold | hold_step | chain | 1.85 us | 3 | 2.3 to 2.6 | 7.2 |
 | bursthold | noise | chain | operating points and .noise | 3 | 0.1 | 0.3 |
-| bursthold | startup | bh_bias into bh_follower | 1 us | 3 | seconds | 0.1 |
-| bursthold | model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 3 | 3.4 to 3.7 | 10.6 |
+| bursthold | startup | bh_bias into bh_follower | 1 us | 3 | seconds | 0.2 |
+| bursthold | model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 3 | 3.2 to 3.5 | 10.1 |
 | bursthold | seq_sim | RTL in Icarus and Verilator | | 1 | 0.2 | 0.2 |
-| bursthold | seq_flow | the sequencer through OpenROAD | | 1 | 0.9 | 0.9 |
-| bursthold | faults | feedthrough (18 runs) and model (3) again on faulted copies, seq_sim | | | | about 35 |
-| core | core_dynamic | extracted core, followers and bias | 3.4 us | 3 | 2.2 to 2.4 | 7.2 |
-| core | follower_step, startup, clkgen_edges | drawn cells | up to 1 us | 9 | seconds | 1.7 |
+| bursthold | seq_flow | the sequencer through OpenROAD | | 1 | 1.1 | 1.1 |
+| bursthold | faults | feedthrough (18 runs) and model (3) again on faulted copies, seq_sim | | | | about 40 |
+| core | core_dynamic | extracted core, followers and bias | 3.4 us | 3 | 3.9 to 4.1 | 12.0 |
+| core | follower_step, startup, clkgen_edges | drawn cells | up to 1 us | 9 | under 0.5 | 2.6 |
 | core | drc, lvs, pex, the layout fault | four cells | | | | under 1 |
+| macro | function | the macro extracted whole | 1.56 us | 3 | 8.1 to 8.9 | 25.8 |
+| macro | drc, lvs, pex, lef, the assembly fault | the macro | | | | under 1 |
 
-bursthold's benches take about 110 CPU minutes and its faults about 35, and
-core's about 10, so a whole CI run is about 160 CPU minutes. bursthold's spec
-stage took 15.5 minutes and its faults 8.4 more, and the dynamic runs at
-11.9 minutes are the longest. The macro decks save only the vectors that they
-read, and bound their time step no tighter than their figures need
-(doc/notes/bench-run-time.md and doc/notes/stress-run-time.md). Most of a macro
-bench's time goes into the sequencer's kit cells (464 of the macro's 561 PSP
-instances), which is why the chain benches leave them out. The drawn cells
-cost little, because their extracted netlists merge parallel fingers
-(doc/notes/extraction-parallel-fingers.md); Magic's netlists, with every
-finger a device, made a chain bench over five times slower.
+The runs add up to about 220 minutes of one core. bursthold's spec stage took
+18.9 minutes and its faults 6.9 more; the dynamic runs are the longest. The
+macro decks save only the vectors that they read, and bound their time step no
+tighter than their figures need (doc/notes/bench-run-time.md and
+doc/notes/stress-run-time.md). Most of a macro bench's time goes into the
+sequencer's kit cells (about 530 of the macro's 630 PSP instances), which is
+why the chain benches leave them out. The drawn cells cost little, because
+their extracted netlists merge parallel fingers
+(doc/notes/extraction-parallel-fingers.md); Magic's netlists, with every finger
+a device, made a chain bench over five times slower.
 
 `.ci/run` prints its own wall time at the end.
 

@@ -22,6 +22,9 @@ wires between the blocks and the sequencer's kit cells are in it as drawn.
 | build/extracted/bursthold.spice | 1175 fingers | 3282 |
 | build/reduced/bursthold.spice | 633 devices | 3282 |
 
+(These counts are from the sequencer with a buffer on en; without it, 1171
+fingers into 629 devices.)
+
 ## Bench
 
 benches/macro_function.sp runs one transient from enable with a full-scale
@@ -43,15 +46,20 @@ outputs. No wire estimate is added.
 
 ## Results
 
-`signoff run signoff/macro.toml -j 4` ended in SIGNOFF PASS with DRC, LVS, the
-extraction (1613 fF of wiring), the LEF check, the row and the fault, in 5.9
-minutes of wall time. The macro is 41 185 um2.
+`signoff run signoff/macro.toml`, started by .ci/run beside the other two
+configurations on a clean clone, ended in SIGNOFF PASS with DRC, LVS, the
+extraction, the LEF check, the row and the fault. The macro is 41 185 um2.
+With the routed sequencer's en unbuffered, its extraction has 1171 MOS fingers,
+merged into 629 devices.
 
 | corner | fit_err_mv | ready_ns | settle_ns | run (min) |
 |---|---|---|---|---|
-| typical | 0.0566 | 613.0 | 579.9 | 5.5 |
-| slow | 0.0546 | 613.2 | 579.9 | 5.7 |
-| fast | 0.1004 | 612.9 | 579.9 | 5.2 |
+| typical | 0.0515 | 613.0 | 579.9 | 8.9 |
+| slow | 0.0537 | 613.2 | 579.9 | 8.9 |
+| fast | 0.1006 | 612.9 | 579.9 | 8.1 |
+
+The runs shared the machine with the other configurations; alone, with four
+runs at once, they took 5.2 to 5.7 minutes before the sequencer's change.
 
 ## Planted fault
 
