@@ -17,7 +17,8 @@ rin_p source_p in_p 50
 rin_n source_n in_n 50
 
 * core, its wells and the extra loads
-xdut vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b bh_core
+xdut vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b ph1e bh_core
+xph1e_route ph1e 0 cparasitic c=40f
 xwells xdut.top_p xdut.top_n 0 bh_core_wells
 xgate_p xdut.gate_p 0 cparasitic c={max(extra_gate,1e-18)}
 xgate_n xdut.gate_n 0 cparasitic c={max(extra_gate,1e-18)}
@@ -43,7 +44,7 @@ vheld_in_n held_in_n 0 dc 0.2 ac 0
 vheld_hold held_hold 0 0.2
 vtie_p held_hp held_hold 0
 vtie_n held_hn held_hold 0
-xheld vdd 0 held_in_p held_in_n held_hp held_hn 0 vdd vdd 0 bh_core
+xheld vdd 0 held_in_p held_in_n held_hp held_hn 0 vdd vdd 0 vdd bh_core
 
 .tran 20p 3.4u
 .save v(out_p) v(out_n) v(in_p) v(xdut.gate_p) v(vbp) i(vtie_p) i(vtie_n)

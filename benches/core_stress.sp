@@ -15,7 +15,8 @@ vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 rin_p source_p in_p 50
 rin_n source_n in_n 50
 
-xdut vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b bh_core
+xdut vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b ph1e bh_core
+xph1e_route ph1e 0 cparasitic c=40f
 xwells xdut.top_p xdut.top_n 0 bh_core_wells
 xgate_p xdut.gate_p 0 cparasitic c={max(extra_gate,1e-18)}
 xgate_n xdut.gate_n 0 cparasitic c={max(extra_gate,1e-18)}

@@ -13,6 +13,7 @@ T {mrelease long and weak, so the kick on ph1_b moves control without dragging t
 T {ckick 7 um kicks control down when track starts, so mboost turns on at once. a larger one lifts control too far over the bottom plate when track ends} 200 -360 0 0 0.2 0.2 {}
 T {ccomp 8 um: when ph1 falls it draws the gate down through the cascode, so the switch opens on the phase edge and not on the input-dependent pull-down current. when ph1 rises it lifts the bottom plate through mpulldown before the gate draws its charge from cboost, so the floating bottom plate dips less} 200 -390 0 0 0.2 0.2 {}
 T {cbottom 16 um steadies the bottom plate while it floats between recharge and track} 1600 -360 0 0 0.2 0.2 {}
+T {mplate 40 um at minimum length: ron 17.1 ohm at slow with its source at vss (16.3 typical, 16.5 fast), so ron x chold is 38 ps, under a tenth of the 427 ps tracking time constant. 16 fingers keep it as low as the device row} 800 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -900 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -860 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -800 0 0 {name=p3 lab=in_p}
@@ -23,6 +24,7 @@ C {ipin.sym} -400 -600 0 0 {name=p7 lab=ph1}
 C {ipin.sym} -400 -560 0 0 {name=p8 lab=ph1_b}
 C {ipin.sym} -400 -520 0 0 {name=p9 lab=ph2}
 C {ipin.sym} -400 -480 0 0 {name=p10 lab=ph2_b}
+C {ipin.sym} -400 -440 0 0 {name=p75 lab=ph1e}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=Mswitch_p l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=p11 lab=hp}
 C {lab_pin.sym} -20 -800 0 0 {name=p12 lab=gate_p}
@@ -84,7 +86,7 @@ C {lab_pin.sym} 400 -280 0 1 {name=p55 lab=pull_p}
 C {lab_pin.sym} 400 -220 0 1 {name=p56 lab=ph1}
 C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=Chold_p model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 1 {name=p57 lab=hp}
-C {lab_pin.sym} 600 -220 0 1 {name=p58 lab=vss}
+C {lab_pin.sym} 600 -220 0 1 {name=p58 lab=bottom_hp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mswitch_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p111 lab=hn}
 C {lab_pin.sym} -20 200 0 0 {name=p112 lab=gate_n}
@@ -146,7 +148,7 @@ C {lab_pin.sym} 400 720 0 1 {name=p155 lab=pull_n}
 C {lab_pin.sym} 400 780 0 1 {name=p156 lab=ph1}
 C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=Chold_n model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 720 0 1 {name=p157 lab=hn}
-C {lab_pin.sym} 600 780 0 1 {name=p158 lab=vss}
+C {lab_pin.sym} 600 780 0 1 {name=p158 lab=bottom_hn}
 C {sg13g2_pr/cap_cmim.sym} 1600 -250 0 0 {name=Cbottom_p model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -280 0 1 {name=p67 lab=bottom_p}
 C {lab_pin.sym} 1600 -220 0 1 {name=p68 lab=vss}
@@ -159,3 +161,13 @@ C {lab_pin.sym} 1600 780 0 1 {name=p168 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 750 0 0 {name=Creset_n model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 720 0 1 {name=p169 lab=bottom_n}
 C {lab_pin.sym} 1800 780 0 1 {name=p170 lab=ph2_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=Mplate_p l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -280 0 1 {name=p71 lab=bottom_hp}
+C {lab_pin.sym} 880 -250 0 0 {name=p72 lab=ph1e}
+C {lab_pin.sym} 920 -220 0 1 {name=p73 lab=vss}
+C {lab_pin.sym} 920 -250 0 1 {name=p74 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=Mplate_n l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 720 0 1 {name=p171 lab=bottom_hn}
+C {lab_pin.sym} 880 750 0 0 {name=p172 lab=ph1e}
+C {lab_pin.sym} 920 780 0 1 {name=p173 lab=vss}
+C {lab_pin.sym} 920 750 0 1 {name=p174 lab=vss}

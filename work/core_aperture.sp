@@ -10,7 +10,8 @@ vsource_n source_n 0 0.4
 rin_p source_p in_p 50
 rin_n source_n in_n 50
 
-xdut vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b bh_core
+xdut vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b ph1e bh_core
+xph1e_route ph1e 0 cparasitic c=40f
 xwells xdut.top_p xdut.top_n 0 bh_core_wells
 venable enable 0 {vdd}
 xbias vdd 0 enable vbp bh_bias
