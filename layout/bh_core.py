@@ -20,9 +20,10 @@ CAP_GAP = 3.0
 MIM_AREA = 1.30
 STACKED = ("Cbottom", "Ckick", "Ccomp", "Creset")
 ROW = ("Cboost", "Chold")
-DEVICE_ROW = ("Mreset", "Mpulldown", "well", "Mcascode", "Mcontrol", "Mtrack", "switch")
+DEVICE_ROW = ("Mreset", "Mpulldown", "well", "Mcascode", "Mcontrol", "Mtrack", "switch", "Mplate")
 PLACED = {"Mreset", "Mpulldown", "Mcascode", "Mcontrol", "Mtrack", "Mswitch", "Mdummy",
-          "Mcharge", "Mboost", "Mrelease"} | set(STACKED + ROW)
+          "Mcharge", "Mboost", "Mrelease", "Mplate"} | set(STACKED + ROW)
+STRAP = 1.0
 
 
 def read_netlist(path):
@@ -263,7 +264,7 @@ class Half:
         device["metal"] = self.extent(device["cell"], "TopMetal1", x0 + 0.6, y0 + 0.6)
         return device, db.DBox(x0, y0, x0 + device["w"] + 1.2, y0 + device["l"] + 1.2)
 
-    def cap_pins(self, device, plate, via_y, columns, trunk_y):
+    def cap_pins(self, device, plate, via_y, columns, trunk_y, strap=None):
         top, bottom = device["nodes"][:2]
         metal = device["metal"]
 
@@ -277,17 +278,31 @@ class Half:
             x_top = free_x(metal.center().x, metal.center().x - 0.1, metal.center().x + 0.1, blocked(top))
         else:
             x_top = free_x(metal.left + 0.82, metal.left + 0.82, metal.right - 0.82, blocked(top))
-        x_bottom = free_x(min(x_top + 1.3, plate.right - 0.3), plate.left - 0.9, plate.right + 0.9,
-                          blocked(bottom) + [x_top - 0.5, x_top + 0.5])
-        columns += [(x_top, via_y), (x_bottom, via_y)]
+        if strap is None:
+            x_bottom = free_x(min(x_top + 1.3, plate.right - 0.3), plate.left - 0.9, plate.right + 0.9,
+                              blocked(bottom) + [x_top - 0.5, x_top + 0.5])
+            columns += [(x_bottom, via_y)]
+        else:
+            x_bottom = strap[0]
+        columns += [(x_top, via_y)]
         self.place(device["cell"], plate.left + 0.6, plate.bottom + 0.6)
 
         # top plate down on TopMetal1, bottom plate on Metal5
         self.box("TopMetal1", x_top - 0.82, via_y, x_top + 0.82, metal.top if small else metal.bottom + 0.5)
         self.via(x_top, via_y, "Metal3", "TopMetal1")
-        self.box("Metal5", x_bottom - 0.3, via_y, x_bottom + 0.3, plate.bottom + 0.6)
         self.box("Metal5", min(x_bottom - 0.3, plate.left + 0.3), plate.bottom,
                  max(x_bottom + 0.3, plate.right - 0.3), plate.bottom + 0.6)
+        if strap is not None:
+            x, y = strap
+            if not plate.left < x < plate.right:
+                raise SystemExit("the plate switch's drain is not under its hold capacitor")
+
+            # straight down to the plate switch's drain; the via starts on Metal2 so that Metal3,
+            # which has no column here, gets a landing pad of the minimum area
+            self.box("Metal5", x - STRAP / 2, y - 0.25, x + STRAP / 2, plate.bottom + 0.6)
+            self.via(x, y, "Metal2", "Metal5")
+            return [(top, x_top, via_y)]
+        self.box("Metal5", x_bottom - 0.3, via_y, x_bottom + 0.3, plate.bottom + 0.6)
         self.via(x_bottom, via_y, "Metal3", "Metal5")
         return [(top, x_top, via_y), (bottom, x_bottom, via_y)]
 
@@ -296,7 +311,10 @@ def build_half(half, shared):
     switch = half.device("Mswitch")["nodes"]
     dummy = half.device("Mdummy")["nodes"]
     gate, inputs = switch[1], (switch[2], dummy[2])
-    up, down = [], []
+    plate_bottom = half.device("Chold")["nodes"][1]
+    if half.device("Mplate")["nodes"][0] != plate_bottom:
+        raise SystemExit("the plate switch's drain is not the hold capacitor's bottom plate")
+    up, down, strap = [], [], None
 
     # device row, from the centre outward; the boost loop sits between the phases and its switch
     boxes = []
@@ -313,6 +331,9 @@ def build_half(half, shared):
             continue
         found, bbox = half.switch_pair(x) if role == "switch" else half.simple(x, role, "nmos")
         for net, px, py in found:
+            if net == plate_bottom:
+                strap = (px, py)
+                continue
             (down if net in inputs else up).append((net, px, py))
         boxes.append(bbox)
         x = bbox.right + 1.0
@@ -321,7 +342,7 @@ def build_half(half, shared):
     up.append(("vss", *tie))
 
     # channel: trunks of the devices alone lowest, those of the capacitors highest
-    cap_nets = [net for role in STACKED + ROW for net in half.device(role)["nodes"]]
+    cap_nets = [net for role in STACKED + ROW for net in half.device(role)["nodes"] if net != plate_bottom]
     nets = list(dict.fromkeys([net for net, _, _ in up] + cap_nets))
     order = sorted(nets, key=lambda net: (net != gate, net in cap_nets, net in shared))
     row_top = max(b.top for b in everything) + 0.3
@@ -338,7 +359,7 @@ def build_half(half, shared):
         for shift in range(20):
             device, plate = half.cap(x + 0.5 * shift, level + 1.2, role)
             try:
-                up += half.cap_pins(device, plate, level, columns, trunk_y)
+                up += half.cap_pins(device, plate, level, columns, trunk_y, strap if role == "Chold" else None)
                 break
             except NoColumn:
                 continue
