@@ -13,7 +13,7 @@ T {mrelease long and weak, so the kick on ph1_b moves control without dragging t
 T {ckick 7 um kicks control down when track starts, so mboost turns on at once. a larger one lifts control too far over the bottom plate when track ends} 200 -360 0 0 0.2 0.2 {}
 T {ccomp 8 um: when ph1 falls it draws the gate down through the cascode, so the switch opens on the phase edge and not on the input-dependent pull-down current. when ph1 rises it lifts the bottom plate through mpulldown before the gate draws its charge from cboost, so the floating bottom plate dips less} 200 -390 0 0 0.2 0.2 {}
 T {cbottom 16 um steadies the bottom plate while it floats between recharge and track} 1600 -360 0 0 0.2 0.2 {}
-T {mplate 40 um at minimum length: ron 17.1 ohm at slow with its source at vss (16.3 typical, 16.5 fast), so ron x chold is 38 ps, under a tenth of the 427 ps tracking time constant. 16 fingers keep it as low as the device row} 800 -160 0 0 0.2 0.2 {}
+T {mplate 40 um at minimum length: ron 17.1 ohm at slow with its source at vss (16.3 typical, 16.5 fast), so ron x chold is 38 ps, under a tenth of the 427 ps tracking time constant. 16 fingers of 2.5 um keep it no taller than the rest of the device row} 800 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -900 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -860 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -800 0 0 {name=p3 lab=in_p}
