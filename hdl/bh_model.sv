@@ -3,6 +3,7 @@
 module bh_model (
     input  logic clk,
     input  logic en,
+    input  logic bottom_plate,
     input  real  in_p,
     input  real  in_n,
     output real  out_p,
@@ -12,39 +13,60 @@ module bh_model (
 
     logic bias_on;
     logic run;
+    logic bottom_mode;
 
-    bh_seq u_seq (.clk, .en, .bias_on, .run, .ready);
+    bh_seq u_seq (.clk, .en, .bottom_plate, .bias_on, .run, .ready, .mode(bottom_mode));
 
-    // parameters, built-in values for an ideal track-and-hold
-    real    tau = 0.0;
+    // parameters in use
+    real    tau;
     real    a[4];
     real    g[6];
     real    p[6];
     real    d[3];
-    real    vcm_out = 0.2;
-    real    sigma_sampled = 0.0;
-    real    sigma_follower = 0.0;
-    real    t_ref = 0.0;
-    longint seed = 1;
-    bit     noise = 1'b0;
+    real    vcm_out;
+    real    sigma_sampled;
+    real    sigma_follower;
+    real    t_ref;
+    longint seed;
+    bit     noise;
 
     longint unsigned rng_state;
 
+    // parameter file
+    localparam int PARAMETER_COUNT = 26;
+
+    // one set for each sampling mode
+    real first_set[PARAMETER_COUNT];
+    real bottom_set[PARAMETER_COUNT];
+    bit  has_bottom_set = 1'b0;
+    bit  bottom_in_use = 1'b0;
+
+    // the first set defaults to an ideal track-and-hold; the bottom-plate set has no default
     initial begin
         string path;
 
-        foreach (a[k]) a[k] = 0.0;
-        foreach (g[k]) g[k] = 0.0;
-        foreach (p[k]) p[k] = 0.0;
-        foreach (d[k]) d[k] = 0.0;
-        g[1] = 1.0;
+        foreach (first_set[k]) first_set[k] = 0.0;
+        first_set[slot("g1")] = 1.0;
+        first_set[slot("vcm_out")] = 0.2;
+        first_set[slot("seed")] = 1.0;
 
-        if ($value$plusargs("bh_params=%s", path)) read_parameters(path);
-        rng_state = 64'(seed);
+        if ($value$plusargs("bh_params=%s", path)) read_parameters(path, 1'b0);
+        if ($value$plusargs("bh_params_bottom=%s", path)) begin
+            read_parameters(path, 1'b1);
+            has_bottom_set = 1'b1;
+        end
+        use_set(1'b0);
     end
 
-    // parameter file
-    localparam int PARAMETER_COUNT = 26;
+    // the set follows the mode that the sequencer registers at wake-up; en clears it back to the first
+    always @(bottom_mode) begin
+        if ((bottom_mode === 1'b1) != bottom_in_use) begin
+            if (bottom_mode === 1'b1 && !has_bottom_set)
+                $fatal(1, "bh_model: bottom_plate was high at wake-up, and the bottom-plate mode has no parameter set (+bh_params_bottom=PATH)");
+            bottom_in_use = bottom_mode === 1'b1;
+            use_set(bottom_in_use);
+        end
+    end
 
     function automatic string slot_name(input int index);
         for (int k = 0; k < 4; k++) if (index == 1 + k) return $sformatf("a%0d", k);
@@ -118,7 +140,7 @@ module bh_model (
         return digits > 0 && (!exponent || exponent_digits > 0);
     endfunction
 
-    task automatic read_parameters(input string path);
+    task automatic read_parameters(input string path, input bit bottom);
         int    file;
         int    line_number;
         int    fields;
@@ -154,6 +176,21 @@ module bh_model (
         for (int k = 0; k < PARAMETER_COUNT; k++)
             if (!seen[k]) $fatal(1, "bh_model: %s lacks %s", path, slot_name(k));
 
+        if (value[0] < 0.0 || value[23] < 0.0 || value[21] < 0.0 || value[22] < 0.0)
+            $fatal(1, "bh_model: %s has a negative tau, t_ref or sigma", path);
+        if (real'(longint'(value[24])) != value[24] || (value[25] != 0.0 && value[25] != 1.0))
+            $fatal(1, "bh_model: %s needs a whole seed and noise 0 or 1", path);
+
+        for (int k = 0; k < PARAMETER_COUNT; k++) begin
+            if (bottom) bottom_set[k] = value[k];
+            else first_set[k] = value[k];
+        end
+    endtask
+
+    // a change of set restarts the noise from the new set's seed
+    task automatic use_set(input bit bottom);
+        real value[PARAMETER_COUNT];
+        for (int k = 0; k < PARAMETER_COUNT; k++) value[k] = bottom ? bottom_set[k] : first_set[k];
         tau = value[0];
         foreach (a[k]) a[k] = value[1 + k];
         foreach (g[k]) g[k] = value[5 + k];
@@ -165,10 +202,7 @@ module bh_model (
         t_ref = value[23];
         seed = longint'(value[24]);
         noise = value[25] != 0.0;
-        if (tau < 0.0 || t_ref < 0.0 || sigma_sampled < 0.0 || sigma_follower < 0.0)
-            $fatal(1, "bh_model: %s has a negative tau, t_ref or sigma", path);
-        if (real'(seed) != value[24] || (value[25] != 0.0 && value[25] != 1.0))
-            $fatal(1, "bh_model: %s needs a whole seed and noise 0 or 1", path);
+        rng_state = 64'(seed);
     endtask
 
     // seeded gaussian: splitmix64 and box-muller, so both simulators draw the same numbers

@@ -12,6 +12,7 @@ module bh_model_tb;
 
     logic clk = 1'b1;
     logic en = 1'b0;
+    logic bottom_plate = 1'b0;
     real  in_p = COMMON_MODE;
     real  in_n = COMMON_MODE;
     real  out_p;
@@ -24,12 +25,13 @@ module bh_model_tb;
     real   omega;
     bit    recording = 1'b0;
 
-    bh_model dut (.clk, .en, .in_p, .in_n, .out_p, .out_n, .ready);
+    bh_model dut (.clk, .en, .bottom_plate, .in_p, .in_n, .out_p, .out_n, .ready);
 
     initial begin
         if (!$value$plusargs("samples=%d", samples) || samples <= 0) $fatal(1, "bh_model_tb: +samples=N missing");
         if (!$value$plusargs("bin=%d", bin) || bin <= 0 || 2 * bin >= samples) $fatal(1, "bh_model_tb: +bin=K missing or not below N/2");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "bh_model_tb: +out=PATH missing");
+        if ($test$plusargs("bottom_plate")) bottom_plate = 1'b1;
         omega = 6.283185307179586 * real'(bin) / real'(samples) / (real'(PERIOD) * 1e-15);
     end
 

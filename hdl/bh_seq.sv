@@ -5,9 +5,11 @@ module bh_seq #(
 ) (
     input  logic clk,
     input  logic en,
+    input  logic bottom_plate,
     output logic bias_on,
     output logic run,
-    output logic ready
+    output logic ready,
+    output logic mode
 );
 
     localparam int PRE_AT = N_REF - 1;
@@ -29,6 +31,7 @@ module bh_seq #(
             state   <= OFF;
             count   <= '0;
             ready   <= 1'b0;
+            mode    <= 1'b0;
         end else begin
             en_meta <= 1'b1;
             state[0] <= en_meta;
@@ -36,6 +39,9 @@ module bh_seq #(
             if (state[1] && count == COUNT_WIDTH'(RUN_AT)) state[2] <= 1'b1;
             if (state[2] && count == COUNT_WIDTH'(READY_AT)) ready <= 1'b1;
             if (state[0] && !ready) count <= count + 1'b1;
+
+            // mode loads only with the step from OFF to REF, a synchronised edge, so it adds no path from en's release
+            if (en_meta && !state[0]) mode <= bottom_plate;
         end
     end
 

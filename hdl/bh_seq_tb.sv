@@ -24,19 +24,21 @@ module bh_seq_tb;
 
     logic clk = 1'b1;
     logic en;
+    logic bottom_plate = 1'b0;
     real  in_p = COMMON_MODE;
     real  in_n = COMMON_MODE;
     real  out_p;
     real  out_n;
     logic ready;
 
-    bh_model dut (.clk, .en, .in_p, .in_n, .out_p, .out_n, .ready);
+    bh_model dut (.clk, .en, .bottom_plate, .in_p, .in_n, .out_p, .out_n, .ready);
 
     int  checks = 0;
     int  failures = 0;
     int  falls = 0;
     int  held_checks = 0;
     real v_at_fall = 0.0;
+    logic plate_at_wake = 1'b0;
 
     task automatic fail(input string what);
         failures++;
@@ -57,6 +59,7 @@ module bh_seq_tb;
         check_bit("bias_on", dut.bias_on, en && falls >= BIAS_AT, where);
         check_bit("run", dut.run, en && falls >= RUN_AT, where);
         check_bit("ready", ready, en && falls >= READY_AT, where);
+        check_bit("mode", dut.bottom_mode, en && falls >= BIAS_AT && plate_at_wake, where);
         if (!(en && falls >= RUN_AT)) begin
             checks++;
             if (out_p != 0.0 || out_n != 0.0)
@@ -90,6 +93,9 @@ module bh_seq_tb;
 
     always @(negedge en) falls = 0;
 
+    // bottom_plate may change only while en is low, so its value at the rise of en is the mode expected
+    always @(posedge en) plate_at_wake = bottom_plate;
+
     // every half cycle, after the edge
     always @(clk) begin
         #(SETTLE);
@@ -102,13 +108,22 @@ module bh_seq_tb;
         check_bit("bias_on", dut.bias_on, 1'b0, "1 ps after en fell");
         check_bit("run", dut.run, 1'b0, "1 ps after en fell");
         check_bit("ready", ready, 1'b0, "1 ps after en fell");
+        check_bit("mode", dut.bottom_mode, 1'b0, "1 ps after en fell");
     end
 
     // with en high the sequencer moves only on falling edges, so run changes only while clk is low
-    always @(dut.bias_on or dut.run or ready) begin
+    always @(dut.bias_on or dut.run or ready or dut.bottom_mode) begin
         if (en === 1'b1) begin
             checks++;
-            if (clk !== 1'b0) fail("bias_on, run or ready changed while clk was high");
+            if (clk !== 1'b0) fail("bias_on, run, ready or mode changed while clk was high");
+        end
+    end
+
+    // with en high, mode moves only on the step from OFF to REF
+    always @(dut.bottom_mode) begin
+        if (en === 1'b1) begin
+            checks++;
+            if (falls != BIAS_AT) fail($sformatf("mode changed to %b %0d falls after en", dut.bottom_mode, falls));
         end
     end
 
@@ -146,6 +161,15 @@ module bh_seq_tb;
         repeat (count) @(negedge clk);
     endtask
 
+    // bottom_plate inverted for one period from mid-track, across one fall of clk
+    task automatic pulse_plate();
+        @(posedge clk);
+        #(PERIOD / 4);
+        bottom_plate = !bottom_plate;
+        #(PERIOD);
+        bottom_plate = !bottom_plate;
+    endtask
+
     task automatic expect_held(input int start, input string where);
         checks++;
         if (held_checks - start < 8) fail($sformatf("%0d held samples checked %s", held_checks - start, where));
@@ -159,21 +183,41 @@ module bh_seq_tb;
         en = 1'b0;
         run_falls(6);
 
-        // first wake-up from mid-track, then en falls in mid-track while running
+        // first wake-up from mid-track in the first mode, a one-cycle pulse on bottom_plate while running,
+        // then en falls in mid-track
         held_before = held_checks;
         enable_in(1'b1);
-        run_falls(READY_AT + 10);
+        run_falls(READY_AT + 4);
+        pulse_plate();
+        run_falls(4);
         disable_in(1'b1);
         expect_held(held_before, "after the first wake-up");
-        run_falls(5);
+        run_falls(2);
 
-        // second wake-up from mid-hold, en falls in mid-hold during REF
+        // bottom_plate set with en low; the second wake-up from mid-hold, en falls in mid-hold during REF
+        #(PERIOD / 4);
+        bottom_plate = 1'b1;
+        run_falls(3);
         enable_in(1'b0);
         run_falls(BIAS_AT + 5);
         disable_in(1'b0);
         run_falls(3);
 
-        // third wake-up from mid-track, en falls in mid-track during PRE
+        // third wake-up from mid-track in the bottom-plate mode, a pulse on bottom_plate and then its fall
+        // while running, en falls in mid-hold
+        held_before = held_checks;
+        enable_in(1'b1);
+        run_falls(READY_AT + 2);
+        pulse_plate();
+        run_falls(2);
+        #(PERIOD / 4);
+        bottom_plate = 1'b0;
+        run_falls(4);
+        disable_in(1'b0);
+        expect_held(held_before, "in the bottom-plate mode");
+        run_falls(3);
+
+        // fourth wake-up from mid-track, back in the first mode, en falls in mid-track during PRE
         enable_in(1'b1);
         run_falls(RUN_AT - 2);
         disable_in(1'b1);

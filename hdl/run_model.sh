@@ -1,8 +1,17 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+usage="usage: $0 [--bottom-plate PARAMS_BOTTOM] icarus|verilator PARAMS SAMPLES BIN OUT"
+
+# the second sampling mode: bottom_plate high from the start, with its own parameter set
+bottom=
+if [ "${1:-}" = --bottom-plate ]; then
+    [ $# -ge 2 ] || { echo "$usage" >&2; exit 2; }
+    bottom=$2
+    shift 2
+fi
 if [ $# -ne 5 ]; then
-    echo "usage: $0 icarus|verilator PARAMS SAMPLES BIN OUT" >&2
+    echo "$usage" >&2
     exit 2
 fi
 simulator=$1
@@ -19,6 +28,10 @@ sources=("$root/hdl/bh_seq.sv" "$root/hdl/bh_model.sv" "$root/hdl/bh_model_tb.sv
 mkdir -p "$(dirname "$out")"
 out=$(cd "$(dirname "$out")" && pwd)/$(basename "$out")
 params=$(cd "$(dirname "$params")" && pwd)/$(basename "$params")
+if [ -n "$bottom" ]; then
+    [ -r "$bottom" ] || { echo "run_model: no parameter file $bottom" >&2; exit 1; }
+    bottom=$(cd "$(dirname "$bottom")" && pwd)/$(basename "$bottom")
+fi
 
 # one build folder per record, so runs at several corners can share the tree
 tag=$(printf '%s' "$out" | md5sum | cut -c1-12)
@@ -28,6 +41,9 @@ mkdir -p "$build"
 rm -f "$out"
 
 plusargs=("+bh_params=$params" "+samples=$samples" "+bin=$bin" "+out=$out")
+if [ -n "$bottom" ]; then
+    plusargs+=("+bh_params_bottom=$bottom" "+bottom_plate")
+fi
 case "$simulator" in
     icarus)
         command -v iverilog >/dev/null || { echo "run_model: iverilog not found" >&2; exit 1; }

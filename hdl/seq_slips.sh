@@ -18,8 +18,13 @@ slips=(
     "rising_edge_flops|bh_seq.sv|s/@(negedge clk or negedge en)/@(posedge clk or negedge en)/"
     "one_synchroniser_flop|bh_seq.sv|s/state\[0\] <= en_meta;/state[0] <= 1'b1;/"
     "ready_from_state1|bh_seq.sv|s/if (state\[2\] \&\& count == COUNT_WIDTH'(READY_AT))/if (state[1] \&\& count == COUNT_WIDTH'(READY_AT))/"
-    "model_gain_0p9|bh_model.sv|s/^        g\[1\] = 1.0;/        g[1] = 0.9;/"
-    "model_gain_minus_1|bh_model.sv|s/^        g\[1\] = 1.0;/        g[1] = -1.0;/"
+    "mode_every_clock|bh_seq.sv|s/if (en_meta \&\& !state\[0\]) mode <= bottom_plate;/mode <= bottom_plate;/"
+    "mode_on_release|bh_seq.sv|s/if (en_meta \&\& !state\[0\]) mode <= bottom_plate;/if (!state[0]) mode <= bottom_plate;/"
+    "mode_not_reset|bh_seq.sv|/^ *mode    <= 1'b0;/d"
+    "mode_stuck_low|bh_seq.sv|s/if (en_meta \&\& !state\[0\]) mode <= bottom_plate;/if (en_meta \&\& !state[0]) mode <= 1'b0;/"
+    "model_no_refusal|bh_model.sv|s/if (bottom_mode === 1'b1 \&\& !has_bottom_set)/if (1'b0)/"
+    "model_gain_0p9|seq_params.txt|s/^g1 1$/g1 0.9/"
+    "model_gain_minus_1|seq_params.txt|s/^g1 1$/g1 -1/"
     "model_tracks_in_hold|bh_model.sv|s/HOLD:    diff_out = v_held + droop + noise_held;/HOLD:    diff_out = input_at(seconds());/"
 )
 
@@ -34,10 +39,11 @@ for entry in "${slips[@]}"; do
         echo "seq_slips: $name changed nothing in $file" >&2
         exit 1
     fi
-    if (cd "$copy" && SIGNOFF_DIR=$copy bash hdl/seq_sim.sh > "$copy/seq_sim.log" 2>&1); then
-        failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$copy/seq_sim.log")
-        unknown=$(sed -n 's/^unknown_outputs = \([0-9]*\)$/\1/p' "$copy/seq_sim.log")
-    else
+    # seq_sim exits non-zero on a failed check too, so the counts decide, and a run without them failed
+    (cd "$copy" && SIGNOFF_DIR=$copy bash hdl/seq_sim.sh > "$copy/seq_sim.log" 2>&1) || true
+    failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$copy/seq_sim.log")
+    unknown=$(sed -n 's/^unknown_outputs = \([0-9]*\)$/\1/p' "$copy/seq_sim.log")
+    if [ -z "$failures" ] || [ -z "$unknown" ]; then
         failures="run failed"
         unknown="-"
     fi
