@@ -9,8 +9,9 @@ into underscores, and each cell's pins go in the order of its .subckt line in th
 import re
 import sys
 
-PORTS = ["vdd", "vss", "clk", "en", "bias_on", "run", "ready"]
+PORTS = ["vdd", "vss", "clk", "en", "bottom_plate", "bias_on", "run", "ready", "mode"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+OUTPUTS = ("Q", "Q_N", "X", "Y", "L_HI", "L_LO")
 TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bBhHdDoO][0-9a-fA-FxXzZ_]+|\d+|\S")
 
 
@@ -165,11 +166,13 @@ def main(verilog_path, kit_path, out_path):
         if cell not in cells:
             sys.exit(f"seq_spice: {cell} ({name}) is not a cell of the kit's SPICE")
         order = cells[cell]["pins"]
-        if sorted(order) != sorted(pins):
+        # write_verilog leaves out an output that drives nothing, as on a clock tree's dummy load
+        missing = [pin for pin in order if pin not in pins]
+        if any(pin not in order for pin in pins) or any(pin not in OUTPUTS for pin in missing):
             sys.exit(f"seq_spice: {name} has pins {sorted(pins)}, the kit's {cell} has {order}")
         nodes = []
         for pin in order:
-            net = pins[pin]
+            net = pins.get(pin)
             if pin in SUPPLIES:
                 if net != pin:
                     sys.exit(f"seq_spice: {name} pin {pin} is on {net}, not on {pin}")
@@ -177,7 +180,7 @@ def main(verilog_path, kit_path, out_path):
                 sys.exit(f"seq_spice: {name} pin {pin} is on the supply {net}; the flow places tie cells")
             if net is None:
                 # an open output gets a node of its own; an open input is an error
-                if pin in ("Q", "Q_N", "X", "Y", "L_HI", "L_LO"):
+                if pin in OUTPUTS:
                     nodes.append(nets(f"{name}.{pin}", f"nc_{plain(name)}_{pin.lower()}"))
                     continue
                 sys.exit(f"seq_spice: {name} pin {pin} is unconnected")

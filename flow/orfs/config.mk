@@ -22,8 +22,11 @@ export DONT_USE_CELLS = \
 	sg13g2_sighold sg13g2_*lgcp_1 sg13g2_sdf* sg13g2_dlh* sg13g2_dll* \
 	$(if $(filter 1,$(SEQ_TALL_STACKS)),,$(SEQ_TALL)) $(SEQ_DONT_USE)
 
-# bias_on, run and ready leave the flops directly, as in the simulated netlist
+# bias_on, run, ready and mode leave the flops directly, as in the simulated netlist
 export DONT_BUFFER_PORTS = 1
+
+# every pin placed by hand, none on the bottom edge
+export IO_CONSTRAINTS = $(SEQ_ROOT)/flow/orfs/pins.tcl
 
 # decap cells break rule M1.b and leak, so the rows get fill cells alone
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
