@@ -40,7 +40,7 @@ module bh_seq #(
             if (state[2] && count == COUNT_WIDTH'(READY_AT)) ready <= 1'b1;
             if (state[0] && !ready) count <= count + 1'b1;
 
-            // mode loads only with the step from OFF to REF, a synchronised edge, so it adds no path from en's release
+            // mode loads on the step from OFF to REF, behind the synchroniser, so en's release still reaches only en_meta
             if (en_meta && !state[0]) mode <= bottom_plate;
         end
     end

@@ -40,7 +40,7 @@ module bh_seq_reset_tb;
         end
     endtask
 
-    // every flop starts unknown; the reset is en falling from unknown to 0, and mode is loaded high before each reset after it
+    // every flop starts unknown; the reset is en falling from unknown to 0, and bottom_plate stays high so mode is one at each later reset
     initial begin
         #1_000_000;
         clk = 1'b0;

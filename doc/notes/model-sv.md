@@ -1,21 +1,40 @@
 # bh_model: the real-number model
 
-bh_model has the macro's ports and computes the differential output from the
-differential input v = in_p - in_n with the parameters of one corner. It
-instantiates the sequencer RTL (bh_seq) for the wake-up counts and keeps
-bias_on and run as its own signals. The time unit is 1 fs, so $realtime is a
-whole number in both simulators and converts to seconds exactly.
+bh_model has the macro's ports (clk, en, bottom_plate, in_p, in_n, out_p,
+out_n, ready) and computes the differential output from the differential input
+v = in_p - in_n with the parameters of one corner. It instantiates the
+sequencer RTL (bh_seq) for the wake-up counts and keeps bias_on, run and the
+sequencer's mode (bottom_mode) as its own signals. The time unit is 1 fs, so
+$realtime is a whole number in both simulators and converts to seconds exactly.
 
 ## Parameters
 
-The model reads one file at time 0, named by `+bh_params=PATH`, with one
-`name value` pair per line and `#` starting a comment line. A missing file, a
-missing or repeated name, an unknown name, a line that is not two fields, a
-value that is not a number, a negative tau, t_ref or sigma, a seed that is not
-whole and a noise flag other than 0 or 1 all stop the run with $fatal. Without
-the plusarg the model uses built-in values for an ideal track-and-hold.
+The model holds one parameter set for each sampling mode and reads them at
+time 0 from files of the same format, one `name value` pair per line with `#`
+starting a comment line.
 
-| name | unit | meaning | built-in |
+| plusarg | set | without it |
+|---|---|---|
+| +bh_params=PATH | first mode | built-in values for an ideal track-and-hold |
+| +bh_params_bottom=PATH | bottom-plate mode | none: a wake-up in that mode stops the run |
+
+A missing file, a missing or repeated name, an unknown name, a line that is not
+two fields, a value that is not a number, a negative tau, t_ref or sigma, a
+seed that is not whole and a noise flag other than 0 or 1 all stop the run with
+$fatal, in either file.
+
+The model uses the set of the mode that the sequencer registers at wake-up.
+The sequencer loads bottom_plate into mode on its step from OFF to REF and
+clears it when en falls, and the model changes set whenever mode changes. mode
+rises 20 clocks before the model starts to track and falls with run, so a
+wake-up runs wholly on one set, t_ref included. When mode rises and no
++bh_params_bottom was given, the model stops with "bottom_plate was high at
+wake-up, and the bottom-plate mode has no parameter set (+bh_params_bottom=PATH)"
+and does not fall back to the first set. A change of set restarts the noise from
+the new set's seed. With bottom_plate low the first set stays in use from time
+0, and the model draws the same numbers as before the second set existed.
+
+| name | unit | meaning | built-in, first set |
 |---|---|---|---|
 | tau | s | track time constant | 0 |
 | a0 .. a3 | s, s/V^k | sampling instant after the fall of clk | 0 |
@@ -73,13 +92,16 @@ write, 50 ps before the end of the hold, which leaves out 0.4% of the droop.
 
 bh_model_tb holds en low for four clocks, raises it in mid-track, and drives
 a 25 ns clock (high is track) and a coherent sine of 0.4 V differential
-amplitude around 0.2 V at bin K of N samples. Once ready is high and the model
-has started tracking, it skips two samples and writes N lines of
-`index diff_volts`, each read at the end of a hold.
+amplitude around 0.2 V at bin K of N samples. bottom_plate is low, or high from
+time 0 with +bottom_plate. Once ready is high and the model has started
+tracking, it skips two samples and writes N lines of `index diff_volts`, each
+read at the end of a hold.
 
 | plusarg | meaning |
 |---|---|
-| +bh_params=PATH | parameter file, read by the model |
+| +bh_params=PATH | parameter file of the first mode, read by the model |
+| +bh_params_bottom=PATH | parameter file of the bottom-plate mode, read by the model |
+| +bottom_plate | bottom_plate high, so the model runs in the bottom-plate mode |
 | +samples=N | record length |
 | +bin=K | signal bin, below N/2 |
 | +out=PATH | record file |
@@ -88,6 +110,21 @@ has started tracking, it skips two samples and writes N lines of
 bench in its own folder under build/model_sv/, one for each OUT, runs it and
 exits non-zero on a failed build or run, on any error printed by the
 simulator, or on a record with other than N lines.
+`hdl/run_model.sh --bottom-plate PARAMS_BOTTOM SIM PARAMS N K OUT` runs the
+bottom-plate mode with PARAMS_BOTTOM as its set (+bh_params_bottom and
++bottom_plate). No set has been fitted for that mode yet.
+
+In both simulators, the 4096-sample records at bin 1951 with
+tests/cases/seq_model_terms.txt and the 128-sample records at bin 61 with its
+noiseless copy are the same byte for byte as before the second set was added,
+and the 4096-sample record with `--bottom-plate` and the same file is the same
+again. With that file as the
+first set and its noiseless copy as the bottom-plate set, the 4096-sample record
+equals the noiseless copy's own record in the first mode, in both simulators.
+tests/test_run_model.py checks the option. The model's command bench
+(`signoff sim signoff/bursthold.toml model --corner typical --out build/sim/model`,
+4.3 min) gave sfdr_delta_db = 0.7985 dB for the row model_agreement, the
+datasheet's figure at typical; the other corners were not run.
 
 | record | Icarus 13 | Verilator 5.046 (with its build) |
 |---|---|---|

@@ -5,9 +5,9 @@
 The macro benches simulate the sequencer as its routed block.
 `bash flow/seq_netlist.sh OUT [FOLDER]` runs the OpenROAD flow
 (flow/seq_flow.sh, in FOLDER, or beside OUT without it) and writes the routed
-block as the SPICE subcircuit bh_seq with the ports vdd vss clk en bias_on run
-ready (flow/seq_spice.py). `make seq` runs it into build/seq/bh_seq.spice with
-the flow in build/flow/seq, whose GDS and abstract the macro's layout reads, and
+block as the SPICE subcircuit bh_seq (flow/seq_spice.py), whose line reads
+`.subckt bh_seq vdd vss clk en bottom_plate bias_on run ready mode`. `make seq`
+runs it into build/seq/bh_seq.spice with the flow in build/flow/seq, whose GDS and abstract the macro's layout reads, and
 `make seq-update` copies the netlist to cells/bh_seq.spice, which signoff
 compares with the rebuilt one. Its input is 6_final_pg.v, which flow/orfs/report.tcl
 writes from 6_final.odb with `write_verilog -include_pwr_gnd`: every instance,
@@ -25,8 +25,10 @@ the fill cells out (-remove_cells with the physical-only masters).
 - It stops on a cell that the kit's SPICE lacks, a pin list that differs from
   the kit's, an open input, a supply pin on another net, a signal pin on a
   supply or a constant (the flow places tie cells), an assign, a bus, or a port
-  that reaches no cell with devices. An open output would get a node of its own;
-  the routed block has none.
+  that reaches no cell with devices. An open output gets a node of its own,
+  whether write_verilog lists it empty or leaves it out. The clock tree's dummy
+  load (clkload0, a sg13g2_inv_1) is the one open output of the routed block,
+  and its output is nc_clkload0_y (doc/notes/seq-clock-dummy-load.md).
 - The header lists each cell kind with its count and the devices in the kit's
   SPICE. The four fill cells are empty subcircuits with VDD and VSS only
   (`.subckt sg13g2_fill_1 VDD VSS` then `.ends`); they are written after the
@@ -35,95 +37,94 @@ the fill cells out (-remove_cells with the physical-only masters).
 
 | cell | count | devices each in the kit's SPICE |
 |---|---|---|
-| sg13g2_dfrbpq_1 | 10 | 32 |
-| sg13g2_nand2_1 | 16 | 4 |
-| sg13g2_nand2b_1 | 7 | 6 |
-| sg13g2_nor2_1 | 4 | 4 |
+| sg13g2_dfrbpq_1 | 11 | 32 |
+| sg13g2_nand2_1 | 17 | 4 |
+| sg13g2_nand2b_1 | 9 | 6 |
+| sg13g2_nor2_1 | 5 | 4 |
 | sg13g2_nor2b_1 | 3 | 6 |
 | sg13g2_and2_1 | 1 | 6 |
 | sg13g2_or2_1 | 5 | 6 |
-| sg13g2_inv_1 | 10 | 2 |
+| sg13g2_inv_1 (11 clock, 1 dummy load, 1 logic) | 13 | 2 |
 | sg13g2_buf_1 (clock tree) | 3 | 4 |
 | sg13g2_tiehi | 1 | 4 |
-| sg13g2_fill_1, _2, _4, _8 | 23, 18, 14, 43 | 0 |
+| sg13g2_fill_1, _2, _4, _8 | 19, 25, 20, 32 | 0 |
 
-That is 60 cells with 532 devices, and 98 fill cells with none, against 42
-cells with 472 devices in the Yosys mapping that the benches simulated before.
-en drives all ten RESET_B pins itself (doc/notes/seq-flow.md, Constraints).
+That is 68 cells with 590 devices, and 96 fill cells with none, against 60
+cells with 532 devices before the mode register and 42 cells with 472 devices
+in the Yosys mapping that the benches simulated before the routed block. en
+drives all eleven RESET_B pins itself (doc/notes/seq-flow.md, Constraints).
 
-Three runs of the flow, two in build/flow/seq (`make seq`) and one in
-build/seq_work/unbuffered, wrote the same netlist byte for byte (OR_SEED and
-NUM_CORES are fixed), so the committed copy can be compared with a rebuilt one.
-Before en lost its buffer, four runs in three folders had agreed the same way. A
-trial with SEQ_TALL_STACKS=1, run with the buffer on en, gave nor3, nand3b, nand4
-and o21ai cells (setup 4.2747 ns, hold 0.0219 ns, no violation), so the two trial
+`make seq` and the flow's command bench in signoff
+(`signoff sim signoff/bursthold.toml seq_flow --out build/sim/seq_flow`) wrote
+the same netlist byte for byte (OR_SEED and NUM_CORES are fixed), so the
+committed copy can be compared with a rebuilt one. Before the mode register,
+three runs in two folders had agreed the same way, and four runs in three
+folders before en lost its buffer. A trial with SEQ_TALL_STACKS=1, run on the
+block of ten registers with the buffer on en, gave nor3, nand3b, nand4 and o21ai
+cells (setup 4.2747 ns, hold 0.0219 ns, no violation), so the two trial
 settings still work.
 
 ## Checks
 
 The routed gate netlist as built (6_final.v, with the kit's Verilog models
 sg13g2_udp.v and sg13g2_stdcell.v in Icarus) in place of hdl/bh_seq.sv passes
-the sequencer's RTL bench (0 of 968 checks failed) and its reset test (0 of 352
-output checks unknown). `bash hdl/seq_sim.sh` on the RTL still passes (Icarus
-0 of 968, Verilator 0 of 965, reset 0 of 352 unknown).
+the sequencer's RTL bench (0 of 1576 checks failed) and its reset test (0 of 440
+output checks unknown). `bash hdl/seq_sim.sh` on the RTL passes too (Icarus 0 of
+1576, Verilator 0 of 1572, reset 0 of 440 unknown).
 
-The block's stress bench (work/stress_blocks.toml) and the power-down bench
-(work/seq_trial.toml, with -D seq= for the earlier netlists), in three
-netlists: the Yosys mapping, the routed block with the flow's buffer on en,
-and the routed block as built, with en on every RESET_B pin:
+The kit's KLayout LVS (run_lvs.py, deep mode) matches the block's 6_final.gds
+with cells/bh_seq.spice over the kit's sg13g2_stdcell.cdl. The
+macro's own LVS was not run, because the macro's schematic (spice/bursthold.spice)
+still instantiates the sequencer with seven ports.
 
-| figure | Yosys mapping | routed, buffer on en | routed, as built |
-|---|---|---|---|
-| stress_seq vmax_seq_v, typical | 1.5144 V | 1.5947 V | 1.5223 V |
-| stress_seq vmax_seq_v, slow | 1.5672 V | 1.6029 V | 1.5672 V |
-| stress_seq vmax_seq_v, fast | 1.5631 V | 1.6319 V | 1.5547 V |
-| flop reset stacks (dfrbpq_1 XN5), typical, slow, fast | 1.5144, 1.5672 V (typical, slow) | 1.5947, 1.6029, 1.6319 V | 1.5144, 1.5672, 1.5257 V |
-| worst device | dfrbpq_1 XN5, drain to source, en falling in mid-track | the same, in state[0] (bias_on) | nand2b_1 x72 XN1, drain to source, while the count runs (typical, fast); state[0] XN5 (slow) |
-| pdown idd_ua, fast (row pd_current, at most 2 uA) | 0.9112 uA | 1.0076 uA | 1.0016 uA |
-| pdown idd_ua, typical | 0.0242 uA | 0.0265 uA | not run |
+The block's stress bench (work/stress_blocks.toml, benches/stress_seq.sp) wakes
+the sequencer up with bottom_plate high, so mode holds a one when en falls in
+mid-track at 706 ns, and then with bottom_plate low, to en falling in mid-hold.
+mode carries 13 fF, the estimate of run beside which it runs to bh_clkgen.
 
-The power-down current at fast rises by 90 nA with the 18 more cells, which
-is still half the row's limit.
+| figure | routed, ten registers, earlier bench | routed, with mode |
+|---|---|---|
+| stress_seq vmax_seq_v, typical | 1.5223 V | 1.5161 V |
+| stress_seq vmax_seq_v, slow | 1.5672 V | 1.5671 V |
+| stress_seq vmax_seq_v, fast | 1.5547 V | 1.5488 V |
+| flop reset stacks (dfrbpq_1 XN5), typical, slow, fast | 1.5144, 1.5672, 1.5257 V | 1.5146, 1.5671, 1.5234 V |
+| the mode register's reset stack (XN5), typical, slow, fast | | 1.5146, 1.5667, 1.5233 V |
+| worst device | nand2b_1 x72 XN1, drain to source, while the count runs (typical, fast); state[0] XN5 (slow) | nand2b_1 x77 XN1, drain to source, from 463 ns while the count runs (typical, fast); state[0] XN5, en falling in mid-track (slow) |
 
-With the buffer on en, the device voltage rose by 80 mV. The mechanism is the
-one in doc/notes/stress-kit-cell-stacks.md: when en falls in mid-track,
-RESET_B turns off XN7 at the foot of the flop's reset stack faster than the
-flop's own net4 turns off XN6, and net8 and net9 are pushed below vss while XN5
-holds net6 at vdd. The bench's en falls from 90% to 10% in 0.76 ns (a 1 ns ramp
-through 200 ohm). The buffer (sg13g2_buf_1, the weakest in the library) gave
-the eight RESET_B pins behind it a fresh edge of 0.20 ns, 0.5 ns after en's,
-and net9 of those flops reached -0.445 V against -0.346 V. The two flops that
-kept en itself (en_meta and state[2]) reached 1.5154 and 1.5153 V, the Yosys
-mapping's figure, and the eight behind the buffer 1.5828 V, state[0] 1.5947 V.
+The worst device at typical and fast is again a nand2b_1 in the count's decode
+(x77 drives the decode of PRE_AT into state[1]), 6 mV lower than before. The
+mode register's reset stack, kicked when en falls in mid-track with mode high,
+reaches the figure of every other register's, by the mechanism of
+doc/notes/stress-kit-cell-stacks.md. The power-down bench was not run on the new
+block, because it simulates the macro, whose schematic still instantiates the
+sequencer with seven ports.
 
-The flow now leaves en unbuffered (doc/notes/seq-flow.md, Constraints), and
-every flop's reset stack is back at the Yosys mapping's figure at typical and
-slow. The worst device at typical and fast is then x72, a nand2b_1 in the
-count's decode (A_N on n15, B on n28), whose XN1 is the upper device of the
-pull-down stack: 1.5223 V at typical, from 1238 ns while the second wake-up
-counts. The Yosys mapping's nand2b_1 gates reached 1.514 V by the same
-mechanism.
+The earlier figures, of the Yosys mapping and of the routed block with the
+flow's buffer on en, are in doc/notes/stress-kit-cell-stacks.md. With the
+buffer on en, the device voltage rose by 80 mV, because the buffer gave the
+RESET_B pins behind it a fresh 0.20 ns edge against the pin's 0.76 ns, and net9
+of those flops reached -0.445 V against -0.346 V. The flow now leaves en
+unbuffered (doc/notes/seq-flow.md, Constraints).
 
 ## Runs
 
 - netlist as built: `make seq` (`bash flow/seq_netlist.sh build/seq/bh_seq.spice build/flow/seq`), then `make seq-update`;
-  the same byte for byte from `bash flow/seq_netlist.sh build/seq_work/unbuffered.spice build/seq_work/unbuffered`
-- with the buffer on en: `bash flow/seq_netlist.sh build/seq_work/buffered.spice build/seq_work/buffered`
-  with the SDC's driving cell on en
+  the same byte for byte from `signoff sim signoff/bursthold.toml seq_flow --out build/sim/seq_flow`
+  and `python3 flow/seq_spice.py` on its 6_final_pg.v
 - gate-level bench: `iverilog -g2012 -o bench.vvp $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
-  build/seq_work/unbuffered/results/ihp-sg13g2/bh_seq/base/6_final.v hdl/bh_model.sv hdl/bh_seq_tb.sv`,
-  then `vvp -n bench.vvp`, and the same with hdl/bh_seq_reset_tb.sv
-- as built: `signoff sim work/stress_blocks.toml stress_seq --corner typical --out build/seq_work/stress_typical`,
-  `signoff sim work/stress_blocks.toml stress_seq --corner slow,fast -j 2 --out build/seq_work/stress_corners`
-  and `signoff sim signoff/bursthold.toml pdown --corner fast --out build/seq_work/pdown`
-- earlier netlists at fast: `signoff sim work/seq_trial.toml pdown --corner fast -D seq=build/seq_work/yosys.spice`
-  (the Yosys mapping as committed in cells/bh_seq.spice before the routed block) and `-D seq=build/seq_work/buffered.spice`
-- with the buffer on en: `signoff sim work/stress_blocks.toml stress_seq -D seq=build/seq_work/buffered.spice --corner typical`
-  and `--corner slow,fast -j 2`, which give the figures of an earlier netlist of the same flow;
-  its pdown at typical came from that earlier netlist,
-  `signoff sim work/seq_trial.toml stress_seq pdown --corner typical -j 2 --out build/seq_work/stress`
-- RTL bench: `SIGNOFF_DIR=build/seq_work bash hdl/seq_sim.sh`
+  build/flow/seq/results/ihp-sg13g2/bh_seq/base/6_final.v hdl/bh_model.sv hdl/bh_seq_tb.sv`,
+  then `vvp -n bench.vvp +bh_params=hdl/seq_params.txt +bh_params_bottom=hdl/seq_params.txt`,
+  and the same with hdl/bh_seq_reset_tb.sv
+- block LVS: `python3 run_lvs.py --layout=build/flow/seq/results/ihp-sg13g2/bh_seq/base/6_final.gds
+  --netlist=FILE --topcell=bh_seq --run_mode=deep` in $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs,
+  where FILE is the kit's sg13g2_stdcell.cdl followed by cells/bh_seq.spice
+- stress: `signoff sim work/stress_blocks.toml stress_seq --corner typical --out build/sim/stress_seq`,
+  and the same with `--corner fast --out build/sim/stress_seq_fast` and `--corner slow --out build/sim/stress_seq_slow`
+  (each about 3.5 min of one core)
+- the figures of the block of ten registers: the same runs with the earlier deck on the netlist committed
+  before the mode register; typical and fast, run again on it, gave 1.5223 and 1.5547 V as recorded
+- RTL bench: `bash hdl/seq_sim.sh`
 - kit DRC of the block: `python3 run_drc.py --path=.../6_final.gds --topcell=bh_seq --mp=1 --no_density`
-  in $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc (30 s, no error), and
+  in $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc (19 s, no error), and
   `python3 -m layout.rules .../6_final.gds`
