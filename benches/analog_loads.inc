@@ -2,13 +2,16 @@
 * the macro's LVS schematic, leaves out; the fixtures place them on the inner nets by name
 .include wells.inc
 
-.subckt bh_analog_loads ph1 ph1_b ph2 ph2_b vbp hp hn out_p out_n top_p top_n vss
+.subckt bh_analog_loads ph1 ph1_b ph2 ph2_b ph1e vbp hp hn out_p out_n top_p top_n vss
 
 * phase lines, about 60 um each from the generator to the switch pair
 xwire_ph1 ph1 vss cparasitic c=12f
 xwire_ph1_b ph1_b vss cparasitic c=12f
 xwire_ph2 ph2 vss cparasitic c=12f
 xwire_ph2_b ph2_b vss cparasitic c=12f
+
+* ph1e, an estimate until the macro is drawn: about 200 um of route to both bottom-plate switches
+xwire_ph1e ph1e vss cparasitic c=40f
 
 * vbp as drawn: 321 um of Metal5 from the reference to the centre line and out to both
 * followers, between its two vdd guards, which carry most of it (layout/bursthold.py, extracted

@@ -5,6 +5,7 @@ bursthold dynamic: 128 held samples of bin 61 at 40 MS/s, full scale
 * 40 MHz clock, high is track
 vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
+vbottom bottom_source 0 0
 
 * 19.0625 MHz, 0.8 Vpp differential around 0.2 V
 vsource_p source_p 0 sin(0.2 0.2 19.0625meg 0 0 0)

@@ -1,5 +1,6 @@
 bursthold feedthrough: full-scale 19.0625 MHz tone at the outputs while held
 .include $ROOT/spice/bursthold.spice
+.param bottom_plate=0
 .include chain_fixture.inc
 
 * 40 MHz clock, seven periods, so the sample taken at 162.5 ns stays held

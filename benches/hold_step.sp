@@ -1,57 +1,4 @@
 bursthold hold_step: differential hold step over a dc staircase at the outputs
-.include $ROOT/spice/bursthold.spice
-.include chain_fixture.inc
-
-.param t0=150n tstep=100n nstep=17 vstep={0.8/(nstep-1)}
-
-* 40 MHz clock, high is track
-vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
-
-* staircase from -0.4 to +0.4 V differential around 0.2 V, one step every 4 clocks
-* each step ramps over 1 ns at the start of a track phase
-bstair stair 0 v = -0.4 + vstep*max(0, min(nstep-1, floor((time-t0)/tstep) - 1 + min(1, ((time-t0)/tstep - floor((time-t0)/tstep))*tstep/1n)))
-bsource_p source_p 0 v = 0.2 + 0.5*v(stair)
-bsource_n source_n 0 v = 0.2 - 0.5*v(stair)
-
-.tran 20p 1.85u
-
-.control
-set wr_singlescale
-run
-
-* last clock of each step: tracked value 0.2 ns before the clock falls, held value at the end of the hold
-* droop at the hold nodes, from 3 ns after the clock falls (ph2 up, so its kick through the switch overlap is left out) to the end of the hold
-let input = v(in_p) - v(in_n)
-let output = v(out_p) - v(out_n)
-let node = v(xdut.hp) - v(xdut.hn)
-let k = 0
-let droop_max = 0
-let inputs = vector(17)
-let steps = vector(17)
-while k < 17
-  let t_track = 150e-9 + k*100e-9 + 87.3e-9
-  let t_settled = 150e-9 + k*100e-9 + 90.5e-9
-  let t_held = 150e-9 + k*100e-9 + 99.9e-9
-  meas tran vin find input at=$&t_track
-  meas tran tracked find output at=$&t_track
-  meas tran held find output at=$&t_held
-  meas tran node_start find node at=$&t_settled
-  meas tran node_end find node at=$&t_held
-  let step = held - tracked
-  let droop = abs(node_end - node_start)
-  if droop > droop_max
-    let droop_max = droop
-  end
-  let inputs[k] = vin
-  let steps[k] = step
-  let k = k + 1
-end
-let droop_mv = droop_max*1e3
-echo droop_mv = $&droop_mv
-
-* pairs of differential input and hold step, in volts
-setscale inputs
-wrdata steps.txt steps
-quit
-.endc
+.param bottom_plate=0
+.include hold_step.inc
 .end

@@ -1,40 +1,9 @@
 bursthold noise: estimate of the integrated differential output noise
 * ngspice has no periodic noise analysis, so the figure is an estimate from two .noise runs, each integrated
-* from 100 kHz to 20 GHz: the sampled part at the hold nodes in track, scaled by the follower's gain, and the
+* from 100 kHz to 20 GHz: the sampled part across the hold capacitors in track, scaled by the follower's gain, and the
 * follower's own noise at the outputs in hold
-.include $ROOT/spice/bursthold.spice
-
-* klu breaks .noise
-.options sparse
-
-* supply
-vdd vdd 0 {vdd}
-
-* clock held high for track, then low for hold, through 50 ohm
-vclock clock_source 0 {vdd}
-rclk clock_source clk 50
-
-* bias on and running
-vbias bias_on 0 {vdd}
-vrun run 0 {vdd}
-
-* mid-scale input through 50 ohm a side, differential for the gain
-vsource_p source_p 0 dc 0.2 ac 0.5
-vsource_n source_n 0 dc 0.2 ac 0.5 180
-rin_p source_p in_p 50
-rin_n source_n in_n 50
-
-* chain and next stage
-xdut vdd 0 in_p in_n clk run bias_on out_p out_n bh_analog
-xload_p out_p 0 cap_cmim w=25.8u l=25.8u m=1
-xload_n out_n 0 cap_cmim w=25.8u l=25.8u m=1
-.include chain_loads.inc
-
-* held level for the operating point
-* A held node has no DC path, and leakage alone would float it up to 0.65 V and starve the current source.
-* A noiseless 100 Mohm keeper from each input holds it at the sampled level, with its pole near 1 kHz, below the band.
-rkeep_p in_p xdut.hp 100meg noisy=0
-rkeep_n in_n xdut.hn 100meg noisy=0
+.param bottom_plate=0
+.include noise.inc
 
 .control
 echo "noise estimate from .noise, integrated from 100 kHz to 20 GHz (no periodic noise analysis in ngspice)"
@@ -46,7 +15,7 @@ if track_error > 0.01
   echo "track operating point: hold nodes do not follow the input"
   quit 1
 end
-noise v(xdut.hp, xdut.hn) vsource_p dec 20 100k 20g
+noise v(cap_p, cap_n) vsource_p dec 20 100k 20g
 let track_total = onoise_total * 1e6
 set track_uvrms = $&track_total
 

@@ -6,6 +6,7 @@ bursthold pdown: supply current in power-down, clock stopped low and then high
 vclock clock_source 0 pwl(0 0 12.5n 0 12.55n {vdd} 25n {vdd} 25.05n 0 37.5n 0 37.55n {vdd} 50n {vdd} 50.05n 0
 + 62.5n 0 62.55n {vdd} 75n {vdd} 75.05n 0 300n 0 300.05n {vdd})
 venable enable_source 0 0
+vbottom bottom_source 0 0
 
 vsource_p source_p 0 0.2
 vsource_n source_n 0 0.2

@@ -4,6 +4,7 @@ bursthold wakeup: from enable, 0.3 V differential DC input
 
 vclock clock_source 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
+vbottom bottom_source 0 0
 
 vsource_p source_p 0 0.35
 vsource_n source_n 0 0.05

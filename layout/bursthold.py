@@ -213,10 +213,10 @@ def main():
         macro.pin(net, "TopMetal2", -half, low, half, high, use={"vdd": "POWER", "vss": "GROUND"}[net],
                   direction="INOUT")
 
-    # clock generator right above the core's phase entry, the six columns carried straight up
+    # clock generator right above the core's phase entry, the seven columns carried straight up
     clkgen_y = row - clkgen_box.bottom
     macro.place(clkgen, 0.0, clkgen_y)
-    for net in ("vdd", "vss", "ph1", "ph1_b", "ph2", "ph2_b"):
+    for net in ("vdd", "vss", "ph1", "ph1_b", "ph2", "ph2_b", "ph1e"):
         layer, x, y = core_pins[net]
         _, x_top, _ = clkgen_pins[net]
         if layer != "Metal3" or abs(x - x_top) > 1e-3:
@@ -296,7 +296,7 @@ def main():
 
     # sequencer's pins: escapes past the ring, then risers on Metal3
     seq_at = {name: moved(seq_trans, point) for name, point in seq_pins.items() if name in
-              ("clk", "en", "bias_on", "run", "ready")}
+              ("clk", "en", "bottom_plate", "bias_on", "run", "ready", "mode")}
     risers = {}
     by_side = {}
     for name, point in seq_at.items():
@@ -320,16 +320,18 @@ def main():
                 macro.stack(x_riser, y, layer, "Metal3")
                 risers[name] = (x_riser, y)
 
-    # channel above the row: clk, bias_on and run on Metal4 tracks
+    # channel above the row: clk, bias_on, run and mode on Metal4 tracks
     row_top = max(ring.top + TAP, clkgen_y + clkgen_box.top, bias_y + bias_box.top, block.top + ESCAPE)
-    track = {name: row_top + 1.0 + k * TRACK_PITCH for k, name in enumerate(("clk", "bias_on", "run"))}
-    top = track["run"] + 1.5
+    routed = ("clk", "bias_on", "run", "mode")
+    track = {name: row_top + 1.0 + k * TRACK_PITCH for k, name in enumerate(routed)}
+    top = track[routed[-1]] + 1.5
     targets = {
-        "clk": clkgen_pins["clk"][1:], "run": clkgen_pins["run"][1:], "bias_on": bias_at["en"][1:],
+        "clk": clkgen_pins["clk"][1:], "run": clkgen_pins["run"][1:], "mode": clkgen_pins["mode"][1:],
+        "bias_on": bias_at["en"][1:],
     }
-    targets["clk"] = (targets["clk"][0], targets["clk"][1] + clkgen_y)
-    targets["run"] = (targets["run"][0], targets["run"][1] + clkgen_y)
-    for name in ("clk", "bias_on", "run"):
+    for name in ("clk", "run", "mode"):
+        targets[name] = (targets[name][0], targets[name][1] + clkgen_y)
+    for name in routed:
         x, y = risers[name]
         x_end, y_end = targets[name]
 
@@ -345,10 +347,10 @@ def main():
         macro.hline("Metal4", x, x_end, track[name], SIGNAL, name)
         macro.stack(x_end, track[name], "Metal3", "Metal4")
         macro.vline("Metal3", x_end, y_end, track[name] if name != "clk" else top - SIGNAL / 2, SIGNAL, name)
-    for name in ("en", "ready"):
+    for name in ("en", "bottom_plate", "ready"):
         x, y = risers[name]
         macro.vline("Metal3", x, y, top - SIGNAL / 2, SIGNAL, name)
-    for name in ("clk", "en", "ready"):
+    for name in ("clk", "en", "bottom_plate", "ready"):
         x = targets["clk"][0] if name == "clk" else risers[name][0]
         macro.pin(name, "Metal3", x - SIGNAL / 2, top - 1.0, x + SIGNAL / 2, top,
                   direction="OUTPUT" if name == "ready" else "INPUT")
@@ -373,7 +375,7 @@ def main():
         trans = db.DTrans(db.DTrans.M90 if pins["sign"] < 0 else db.DTrans.R0,
                           db.DVector(pins["sign"] * inner, follower_y))
         print("bh_follower on %s at %s" % (net, shift * trans * follower_box))
-    for net in ("ph1", "ph1_b", "ph2", "ph2_b", "hp", "hn", "vbp", "run", "bias_on", "out_p", "out_n"):
+    for net in ("ph1", "ph1_b", "ph2", "ph2_b", "ph1e", "hp", "hn", "vbp", "run", "mode", "bias_on", "out_p", "out_n"):
         print("route %s: %.1f um" % (net, macro.lengths.get(net, 0.0)))
 
 

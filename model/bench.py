@@ -61,9 +61,10 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(name, folder, header, netlist):
+def simulate(name, folder, header, netlist, bottom_plate=0):
     text = (DECKS / f"model_{name}.sp").read_text()
     text = text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@ROOT@", str(ROOT))
+    text = text.replace("@BOTTOM_PLATE@", str(bottom_plate))
     deck = folder / f"model_{name}.sp"
     deck.write_text(text)
     log = folder / f"model_{name}.log"

@@ -1,5 +1,6 @@
 bursthold static curve: held hold nodes and outputs over a dc staircase
 .include $ROOT/spice/bursthold.spice
+.param bottom_plate=0
 .include $ROOT/benches/chain_fixture.inc
 
 .param t0=150n tstep=100n nstep=17 vstep={0.8/(nstep-1)}

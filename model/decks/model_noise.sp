@@ -1,6 +1,6 @@
 bursthold model: the two .noise runs of the noise bench, at the corner's own temperature
 * ngspice has no periodic noise analysis, so the figure is an estimate from two .noise runs, each integrated
-* from 100 kHz to 20 GHz: the sampled part at the hold nodes in track, scaled by the follower's gain, and the
+* from 100 kHz to 20 GHz: the sampled part across the hold capacitors in track, scaled by the follower's gain, and the
 * follower's own noise at the outputs in hold
 .include @HEADER@
 .include @NETLIST@
@@ -27,6 +27,7 @@ rclk clock_source clk 50
 * bias on and running
 vbias bias_on 0 {vdd}
 vrun run 0 {vdd}
+vmode mode 0 {vdd*@BOTTOM_PLATE@}
 
 * mid-scale input through 50 ohm a side, differential for the gain
 vsource_p source_p 0 dc 0.2 ac 0.5
@@ -35,7 +36,7 @@ rin_p source_p in_p 50
 rin_n source_n in_n 50
 
 * chain and next stage
-xdut vdd 0 in_p in_n clk run bias_on out_p out_n bh_analog
+xdut vdd 0 in_p in_n clk run bias_on mode out_p out_n bh_analog
 xload_p out_p 0 cap_cmim w=25.8u l=25.8u m=1
 xload_n out_n 0 cap_cmim w=25.8u l=25.8u m=1
 .include @ROOT@/benches/chain_loads.inc
@@ -45,6 +46,11 @@ xload_n out_n 0 cap_cmim w=25.8u l=25.8u m=1
 * A noiseless 100 Mohm keeper from each input holds it at the sampled level, with its pole near 1 kHz, below the band.
 rkeep_p in_p xdut.hp 100meg noisy=0
 rkeep_n in_n xdut.hn 100meg noisy=0
+
+* voltage across each hold capacitor, whose charge is what the switch samples; the bottom-plate
+* switch's own noise after the sample reaches the outputs in the hold run
+ecap_p cap_p 0 xdut.hp xdut.xcore.bottom_hp 1
+ecap_n cap_n 0 xdut.hn xdut.xcore.bottom_hn 1
 
 .control
 echo "noise estimate from .noise, integrated from 100 kHz to 20 GHz (no periodic noise analysis in ngspice)"
@@ -56,7 +62,7 @@ if track_error > 0.01
   echo "track operating point: hold nodes do not follow the input"
   quit 1
 end
-noise v(xdut.hp, xdut.hn) vsource_p dec 20 100k 20g
+noise v(cap_p, cap_n) vsource_p dec 20 100k 20g
 let track_total = onoise_total * 1e6
 set track_uvrms = $&track_total
 

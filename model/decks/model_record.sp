@@ -2,6 +2,7 @@ bursthold model: 128 held samples of bin 61 at 40 MS/s on the chain, full scale
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/bursthold.spice
+.param bottom_plate=@BOTTOM_PLATE@
 .include @ROOT@/benches/chain_fixture.inc
 
 * 40 MHz clock, high is track

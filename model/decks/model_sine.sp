@@ -2,6 +2,7 @@ bursthold model: neighbouring full-scale sine for the sampling instant and the d
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/bursthold.spice
+.param bottom_plate=@BOTTOM_PLATE@
 .include @ROOT@/benches/chain_fixture.inc
 
 * 40 MHz clock, high is track

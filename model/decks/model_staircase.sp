@@ -2,6 +2,7 @@ bursthold model: dc staircase over the chain, tracked and held outputs
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/bursthold.spice
+.param bottom_plate=@BOTTOM_PLATE@
 .include @ROOT@/benches/chain_fixture.inc
 
 * two clocks a step, from 450 ns so that the reference has started at every corner

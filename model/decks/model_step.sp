@@ -2,6 +2,7 @@ bursthold model: input step in track for the tracking time constant
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/bursthold.spice
+.param bottom_plate=@BOTTOM_PLATE@
 .include @ROOT@/benches/chain_fixture.inc
 
 * 40 MHz clock, high is track
