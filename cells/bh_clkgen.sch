@@ -8,10 +8,12 @@ C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=clk}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=run}
-C {opin.sym} -300 160 0 0 {name=p5 lab=ph1}
-C {opin.sym} -300 200 0 0 {name=p6 lab=ph1_b}
-C {opin.sym} -300 240 0 0 {name=p7 lab=ph2}
-C {opin.sym} -300 280 0 0 {name=p8 lab=ph2_b}
+C {ipin.sym} -300 160 0 0 {name=p9 lab=mode}
+C {opin.sym} -300 200 0 0 {name=p5 lab=ph1}
+C {opin.sym} -300 240 0 0 {name=p6 lab=ph1_b}
+C {opin.sym} -300 280 0 0 {name=p7 lab=ph2}
+C {opin.sym} -300 320 0 0 {name=p8 lab=ph2_b}
+C {opin.sym} -300 360 0 0 {name=p10 lab=ph1e}
 T {clock gating} 0 -120 0 0 0.3 0.3 {}
 T {run low forces clkg low, the same as a clk fall} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNgatea l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -267,3 +269,81 @@ C {lab_pin.sym} -120 800 0 0 {name=l209 lab=ph1_fb}
 C {lab_pin.sym} -80 770 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} -80 800 0 1 {name=l211 lab=vdd}
 T {each stack node is pulled to vdd while its lower nmos is off, so it never floats and cannot be kicked below vss} -340 740 0 0 0.2 0.2 {}
+T {early phase for the second mode} 0 860 0 0 0.3 0.3 {}
+T {ph1e = clk or not armed, armed = mode and ph2_b: with mode low it stays at vdd, with mode high it falls with clk and rises with ph2} 0 900 0 0 0.2 0.2 {}
+T {two stages from clk where ph1 has six, so the lead is the delay of the clock gate, clkg, latch and pre stages less the slower nand driver, and it tracks the corner} 0 920 0 0 0.2 0.2 {}
+T {the 3.5 um early pmos sets the lead to 110 ps at ff, 1.32 V, -40 C and 226 ps at slow, and ph1e returns one inverter after ph2_b, 440 to 880 ps after ph1} 0 940 0 0 0.2 0.2 {}
+T {32 um stack and 24 um pmos: ph1e falls in 75 ps into 220 fF at typical; the pmos on early only holds ph1e in track} 1440 1160 0 0 0.2 0.2 {}
+T {drive_mid is pulled to vss while armed is low, so it stays still in the first mode and in the hold; a pull-up on early would swing it every cycle and kick armed below vss through the 32 um gate} 1440 1180 0 0 0.2 0.2 {}
+T {the 2 um nmos of early holds it when drive_mid is discharged in mid-track, as when run falls in the second mode} 1440 1200 0 0 0.2 0.2 {}
+T {the modegate nand takes mode on its upper nmos, so its stack node follows ph2_b in both modes} 0 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNmodegatea l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l301 lab=armed_b}
+C {lab_pin.sym} -20 1000 0 0 {name=l302 lab=mode}
+C {lab_pin.sym} 20 1030 0 1 {name=l303 lab=modegate_mid}
+C {lab_pin.sym} 20 1000 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1000 0 0 {name=MNmodegateb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 970 0 1 {name=l305 lab=modegate_mid}
+C {lab_pin.sym} 140 1000 0 0 {name=l306 lab=ph2_b}
+C {lab_pin.sym} 180 1030 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 180 1000 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1100 0 0 {name=MPmodegatea l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1070 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 300 1100 0 0 {name=l310 lab=mode}
+C {lab_pin.sym} 340 1130 0 1 {name=l311 lab=armed_b}
+C {lab_pin.sym} 340 1100 0 1 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1100 0 0 {name=MPmodegateb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1070 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 460 1100 0 0 {name=l314 lab=ph2_b}
+C {lab_pin.sym} 500 1130 0 1 {name=l315 lab=armed_b}
+C {lab_pin.sym} 500 1100 0 1 {name=l316 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1100 0 0 {name=MPmodegatem l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1070 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 620 1100 0 0 {name=l318 lab=ph2_b}
+C {lab_pin.sym} 660 1130 0 1 {name=l319 lab=modegate_mid}
+C {lab_pin.sym} 660 1100 0 1 {name=l320 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MNarmed l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l321 lab=armed}
+C {lab_pin.sym} 780 1000 0 0 {name=l322 lab=armed_b}
+C {lab_pin.sym} 820 1030 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 820 1000 0 1 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=MParmed l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1070 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 940 1100 0 0 {name=l326 lab=armed_b}
+C {lab_pin.sym} 980 1130 0 1 {name=l327 lab=armed}
+C {lab_pin.sym} 980 1100 0 1 {name=l328 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1000 0 0 {name=MNearly l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 970 0 1 {name=l329 lab=early}
+C {lab_pin.sym} 1100 1000 0 0 {name=l330 lab=clk}
+C {lab_pin.sym} 1140 1030 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 1140 1000 0 1 {name=l332 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1100 0 0 {name=MPearly l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1070 0 1 {name=l333 lab=vdd}
+C {lab_pin.sym} 1260 1100 0 0 {name=l334 lab=clk}
+C {lab_pin.sym} 1300 1130 0 1 {name=l335 lab=early}
+C {lab_pin.sym} 1300 1100 0 1 {name=l336 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1000 0 0 {name=MNdrivea l=0.13u w=32.0u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 970 0 1 {name=l337 lab=ph1e}
+C {lab_pin.sym} 1420 1000 0 0 {name=l338 lab=armed}
+C {lab_pin.sym} 1460 1030 0 1 {name=l339 lab=drive_mid}
+C {lab_pin.sym} 1460 1000 0 1 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MNdriveb l=0.13u w=32.0u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l341 lab=drive_mid}
+C {lab_pin.sym} 1580 1000 0 0 {name=l342 lab=early}
+C {lab_pin.sym} 1620 1030 0 1 {name=l343 lab=vss}
+C {lab_pin.sym} 1620 1000 0 1 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1100 0 0 {name=MPdrivea l=0.13u w=24.0u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1070 0 1 {name=l345 lab=vdd}
+C {lab_pin.sym} 1740 1100 0 0 {name=l346 lab=armed}
+C {lab_pin.sym} 1780 1130 0 1 {name=l347 lab=ph1e}
+C {lab_pin.sym} 1780 1100 0 1 {name=l348 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1100 0 0 {name=MPdriveb l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1070 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 1900 1100 0 0 {name=l350 lab=early}
+C {lab_pin.sym} 1940 1130 0 1 {name=l351 lab=ph1e}
+C {lab_pin.sym} 1940 1100 0 1 {name=l352 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=MNdrivem l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 970 0 1 {name=l353 lab=drive_mid}
+C {lab_pin.sym} 2060 1000 0 0 {name=l354 lab=armed_b}
+C {lab_pin.sym} 2100 1030 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} 2100 1000 0 1 {name=l356 lab=vss}
