@@ -145,7 +145,38 @@ def step_tau(folder):
 
 # parameters
 
-def extract(folder, noise_output, startup_output):
+def second_share(floating, grounded):
+    """Share of the second sample that the hold node keeps, C_eff / (C_top + Ch).
+
+    floating and grounded are the hold node's responses to the same injected charge with the bottom
+    plate floating and on vss, so their ratio is the ratio of the two capacitances.
+    """
+    if not (math.isfinite(floating) and math.isfinite(grounded) and floating > 0 and grounded > 0):
+        raise BenchError(f"hold-node responses {floating:.4g} (floating) and {grounded:.4g} (grounded) "
+                         "are not both positive")
+    share = grounded / floating
+    if share > 1:
+        raise BenchError(f"the hold node moves less with the bottom plate floating than grounded (share {share:.4g})")
+    return share
+
+
+def noise_terms(output, mode):
+    """sigma_sampled and sigma_follower in volts at the outputs, with the noise deck's own figures."""
+    if mode == "first":
+        noise = printed(output, ["track_uvrms", "gain", "hold_uvrms"], "noise deck")
+        return noise["track_uvrms"] * noise["gain"] * 1e-6, noise["hold_uvrms"] * 1e-6, {}
+
+    noise = printed(output, ["first_uvrms", "island_uvrms", "floating", "grounded", "gain", "hold_uvrms"],
+                    "noise_bottom deck")
+    share = second_share(noise["floating"], noise["grounded"])
+    second = share * noise["island_uvrms"]
+    sampled = math.hypot(noise["first_uvrms"], second) * noise["gain"] * 1e-6
+    figures = {"first_sample_uv": noise["first_uvrms"], "island_uv": noise["island_uvrms"],
+               "second_share": share, "second_sample_uv": second}
+    return sampled, noise["hold_uvrms"] * 1e-6, figures
+
+
+def extract(folder, noise_output, startup_output, mode="first"):
     parameters = {}
     stair = staircase(folder)
     sine = held_sine(folder, "sine", FIT_BIN, FIT_COUNT, nodes=True)
@@ -196,13 +227,11 @@ def extract(folder, noise_output, startup_output):
         parameters[f"d{k}"] = value
     parameters["vcm_out"] = float(np.mean(stair["common"]))
 
-    noise = printed(noise_output, ["track_uvrms", "gain", "hold_uvrms"], "noise deck")
-    parameters["sigma_sampled"] = noise["track_uvrms"] * noise["gain"] * 1e-6
-    parameters["sigma_follower"] = noise["hold_uvrms"] * 1e-6
+    parameters["sigma_sampled"], parameters["sigma_follower"], noise_figures = noise_terms(noise_output, mode)
     parameters["t_ref"] = printed(startup_output, ["start_ns"], "startup deck")["start_ns"] * 1e-9
 
     diagnostics = {"follower_gain": follower_gain, "dynamic_gain_error_ppm": gain_error * 1e6,
-                   "aperture_residual_uv": float(np.sqrt(np.mean(residual ** 2))) * 1e6}
+                   "aperture_residual_uv": float(np.sqrt(np.mean(residual ** 2))) * 1e6, **noise_figures}
     return parameters, diagnostics
 
 
@@ -210,8 +239,12 @@ ORDER = (["tau"] + [f"a{k}" for k in range(4)] + [f"g{k}" for k in range(6)] + [
          + [f"d{k}" for k in range(3)] + ["vcm_out", "sigma_sampled", "sigma_follower", "t_ref", "seed", "noise"])
 
 
-def write_parameters(path, parameters, corner, noise, seed):
-    lines = [f"# bh_model parameters at the {corner} corner, written by model.bench from the chain's block benches"]
+def write_parameters(path, parameters, corner, noise, seed, mode="first"):
+    if mode == "first":
+        lines = [f"# bh_model parameters at the {corner} corner, written by model.bench from the chain's block benches"]
+    else:
+        lines = [f"# bh_model parameters of the bottom-plate mode at the {corner} corner, written by model.bench "
+                 "from the chain's block benches in that mode"]
     for name in ORDER:
         if name == "seed":
             lines.append(f"seed {seed}")
@@ -222,9 +255,12 @@ def write_parameters(path, parameters, corner, noise, seed):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(simulator, parameters, count, signal_bin, out):
-    result = subprocess.run(["bash", str(ROOT / "hdl" / "run_model.sh"), simulator, str(parameters), str(count),
-                             str(signal_bin), str(out)], cwd=ROOT, capture_output=True, text=True)
+def run_model(simulator, parameters, count, signal_bin, out, bottom=False):
+    # in the bottom-plate mode the runner still wants a first set; the same file serves, because the
+    # mode is registered before the model starts and the first set is never used
+    options = ["--bottom-plate", str(parameters)] if bottom else []
+    result = subprocess.run(["bash", str(ROOT / "hdl" / "run_model.sh"), *options, simulator, str(parameters),
+                             str(count), str(signal_bin), str(out)], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         detail = (result.stderr.strip().splitlines() or ["no message"])[-3:]
         raise BenchError(f"run_model.sh {simulator} {count} at bin {signal_bin} failed: {'; '.join(detail)}")
@@ -242,6 +278,8 @@ UNITS = {"tau": ("tau_ps", 1e12), "a0": ("a0_ps", 1e12), "a1": ("a1_ps_per_v", 1
 def main():
     parser = argparse.ArgumentParser(prog="model.bench")
     parser.add_argument("--seed", type=int, default=1, help="seed of the model's noise")
+    parser.add_argument("--mode", choices=("first", "bottom"), default="first",
+                        help="sampling mode: first, or bottom for sampling on the hold capacitors' bottom plates")
     args = parser.parse_args()
 
     try:
@@ -260,17 +298,21 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
 
+        bottom = args.mode == "bottom"
+        bottom_plate = int(bottom)
+
         # block benches, one after the other
         for name in ("staircase", "sine", "step", "record"):
-            simulate(name, folder, header, netlist)
-        noise_output = simulate("noise", folder, header, netlist)
+            simulate(name, folder, header, netlist, bottom_plate)
+        noise_output = simulate("noise_bottom" if bottom else "noise", folder, header, netlist, bottom_plate)
         startup_output = simulate("startup", folder, header, netlist)
 
-        parameters, diagnostics = extract(folder, noise_output, startup_output)
-        quiet = folder / "bh_params_quiet.txt"
-        noisy = folder / "bh_params.txt"
-        write_parameters(quiet, parameters, corner, noise=False, seed=args.seed)
-        write_parameters(noisy, parameters, corner, noise=True, seed=args.seed)
+        parameters, diagnostics = extract(folder, noise_output, startup_output, args.mode)
+        stem = "bh_params_bottom" if bottom else "bh_params"
+        quiet = folder / f"{stem}_quiet.txt"
+        noisy = folder / f"{stem}.txt"
+        write_parameters(quiet, parameters, corner, noise=False, seed=args.seed, mode=args.mode)
+        write_parameters(noisy, parameters, corner, noise=True, seed=args.seed, mode=args.mode)
 
         # transistor record at bin 61, read at the end of each hold
         transistor = held_sine(folder, "record", RECORD_BIN, RECORD_COUNT, nodes=False)["held"]
@@ -279,9 +321,10 @@ def main():
         transistor_sfdr = sfdr(transistor, RECORD_BIN)[0]
 
         # model records: the comparison without noise in both simulators, the long record with noise
-        model_icarus = run_model("icarus", quiet, RECORD_COUNT, RECORD_BIN, folder / "model_128_icarus.txt")
-        model_verilator = run_model("verilator", quiet, RECORD_COUNT, RECORD_BIN, folder / "model_128_verilator.txt")
-        long_record = run_model("icarus", noisy, LONG_COUNT, LONG_BIN, folder / "model_4096.txt")
+        model_icarus = run_model("icarus", quiet, RECORD_COUNT, RECORD_BIN, folder / "model_128_icarus.txt", bottom)
+        model_verilator = run_model("verilator", quiet, RECORD_COUNT, RECORD_BIN, folder / "model_128_verilator.txt",
+                                    bottom)
+        long_record = run_model("icarus", noisy, LONG_COUNT, LONG_BIN, folder / "model_4096.txt", bottom)
         model_sfdr = sfdr(model_icarus, RECORD_BIN)[0]
         verilator_sfdr = sfdr(model_verilator, RECORD_BIN)[0]
 

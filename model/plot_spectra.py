@@ -18,7 +18,7 @@ from .bench import LONG_BIN, LONG_COUNT, PERIOD, RECORD_BIN, RECORD_COUNT  # noq
 from .spectrum import record, sfdr, spectrum_dbc  # noqa: E402
 
 
-def draw(folder, corner, out):
+def draw(folder, corner, out, mode="first"):
     transistor = record(folder / "record_held.txt", RECORD_COUNT)
     model = record(folder / "model_4096.txt", LONG_COUNT)
     rate_mhz = 1e-6 / PERIOD
@@ -35,7 +35,8 @@ def draw(folder, corner, out):
     axes.set_ylim(-160, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBc")
-    axes.set_title(f"bursthold, {corner} corner, 40 MS/s, 0.8 Vpp differential", fontsize=9)
+    sampling = ", second mode (bottom plate)" if mode == "bottom" else ""
+    axes.set_title(f"bursthold{sampling}, {corner} corner, 40 MS/s, 0.8 Vpp differential", fontsize=9)
     axes.grid(linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
@@ -55,9 +56,10 @@ def main():
     parser.add_argument("folder", type=Path, help="run folder of the model bench at one corner")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--mode", choices=("first", "bottom"), default="first", help="sampling mode named in the title")
     args = parser.parse_args()
     try:
-        draw(args.folder, args.corner, args.out)
+        draw(args.folder, args.corner, args.out, args.mode)
     except (MeasureError, OSError) as error:
         print(f"model.plot_spectra failed: {error}", file=sys.stderr)
         return 1

@@ -141,6 +141,95 @@ def test_noise_figure_not_printed_fails():
         bench.printed(output, ["track_uvrms", "gain", "hold_uvrms"], "noise")
 
 
+NOISE_BOTTOM_LOG = """first_uvrms = 6.7100500000e+01
+island_uvrms = 1.8337800000e+02
+floating = 2.3734400000e+05
+grounded = 1.5160800000e+04
+gain = 9.8394900000e-01
+hold_uvrms = 1.2633614934e+02
+ngspice-45 done
+"""
+
+
+def test_first_mode_noise_is_the_track_run():
+    output = "track_uvrms = 65.703\ngain = 0.98395\nhold_uvrms = 124.1\n"
+    sampled, follower, figures = bench.noise_terms(output, "first")
+    assert sampled == 65.703 * 0.98395 * 1e-6
+    assert follower == pytest.approx(124.1e-6)
+    assert figures == {}
+
+
+def test_second_sample_share_is_the_capacitance_ratio():
+    # responses to the same charge at 10 MHz: C_top with Ch in series with the plate, against C_top + Ch
+    omega = 2 * np.pi * 10e6
+    top, hold, plate = 0.1e-12, 2.0e-12, 40e-15
+    effective = top + hold * plate / (hold + plate)
+    share = bench.second_share(1 / (omega * effective), 1 / (omega * (top + hold)))
+    assert share == pytest.approx(effective / (top + hold), rel=1e-12)
+
+
+@pytest.mark.parametrize("floating, grounded", [(1e4, 2e4), (0.0, 1e3), (1e4, -1.0), (float("nan"), 1e3)])
+def test_impossible_share_fails(floating, grounded):
+    with pytest.raises(bench.BenchError):
+        bench.second_share(floating, grounded)
+
+
+def test_bottom_mode_noise_adds_the_second_sample():
+    sampled, follower, figures = bench.noise_terms(NOISE_BOTTOM_LOG, "bottom")
+    share = 1.5160800000e+04 / 2.3734400000e+05
+    assert figures["second_share"] == pytest.approx(share)
+    assert figures["second_sample_uv"] == pytest.approx(share * 183.378)
+    assert sampled == pytest.approx(np.hypot(67.1005, share * 183.378) * 0.983949e-6, rel=1e-12)
+    assert follower == pytest.approx(126.33614934e-6)
+
+
+def test_bottom_mode_needs_its_own_noise_deck():
+    output = (CASES / "model_noise_cut.log").read_text() + "hold_uvrms = 124.1\ntrack_uvrms = 65.7\n"
+    assert bench.noise_terms(output, "first")[0] > 0
+    with pytest.raises(bench.BenchError):
+        bench.noise_terms(output, "bottom")
+
+
+def test_block_decks_take_the_mode():
+    for name in ("staircase", "sine", "step", "record", "noise", "noise_bottom"):
+        assert "@BOTTOM_PLATE@" in (bench.DECKS / f"model_{name}.sp").read_text(), name
+
+
+def test_parameter_sets_differ_only_in_the_title(tmp_path):
+    parameters = {name: 1e-3 * k for k, name in enumerate(bench.ORDER[:-2])}
+    bench.write_parameters(tmp_path / "first.txt", parameters, "slow", noise=True, seed=3)
+    bench.write_parameters(tmp_path / "bottom.txt", parameters, "slow", noise=True, seed=3, mode="bottom")
+    first = (tmp_path / "first.txt").read_text().splitlines()
+    bottom = (tmp_path / "bottom.txt").read_text().splitlines()
+    assert first[0].startswith("# bh_model parameters at the slow corner")
+    assert "bottom-plate mode" in bottom[0]
+    assert first[1:] == bottom[1:]
+
+
+def test_bottom_mode_runs_the_model_with_its_set(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(command, **options):
+        calls.append(command)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    monkeypatch.setattr(bench, "record", lambda path, count: np.zeros(count))
+    params = tmp_path / "bh_params_bottom.txt"
+    bench.run_model("icarus", params, 128, 61, tmp_path / "out.txt", bottom=True)
+    bench.run_model("icarus", params, 128, 61, tmp_path / "out.txt")
+    out = str(tmp_path / "out.txt")
+    assert calls[0][2:] == ["--bottom-plate", str(params), "icarus", str(params), "128", "61", out]
+    assert calls[1][2:] == ["icarus", str(params), "128", "61", out]
+
+
+def test_unknown_mode_fails():
+    result = subprocess.run([sys.executable, "-m", "model.bench", "--mode", "top"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "--mode" in result.stderr
+
+
 def test_ngspice_error_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "DECKS", CASES)
     with pytest.raises(bench.BenchError):

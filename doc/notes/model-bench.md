@@ -140,3 +140,107 @@ sampling-instant fit leaves 664, 730 and 596 uV rms, and the model reads 63.5,
 67.3 and 59.9 dBc against 52.1, 51.0 and 51.8 dBc on the transistors, so
 model_agreement fails by 11.4, 16.3 and 8.1 dB. On the design as drawn the same
 fit leaves 7 to 8 uV rms and the model is within 1.1 dB at every corner.
+
+## Second sampling mode
+
+`python3 -m model.bench --mode bottom` fits the parameter set of the
+bottom-plate mode. It runs as bench model_bottom of the design-work
+configuration work/model_bottom.toml, which has the cells of the sign-off
+configuration and no rows of its own, and `make model-bottom` runs it at the
+three corners into build/model-bottom. Without `--mode`, or with
+`--mode first`, the bench is the one described above.
+
+The staircase, sine, step and record decks run with bottom_plate=1, so the
+chain fixture raises mode with the supply and the clock generator runs the
+second mode's phases from the start. The startup deck has no mode and is the
+same. The noise deck is model_noise_bottom, which holds the runs of the
+noise_bottom bench with the first mode deck's shunts and `noopiter`, and prints
+the two responses behind the share (below) for the bench to divide. The
+parameters go to bh_params_bottom.txt and bh_params_bottom_quiet.txt. The model
+then runs as `hdl/run_model.sh --bottom-plate SET SIM SET N K OUT`, with the
+same file as both sets. The runner needs a first set, and the model never uses
+it, because the sequencer registers the mode 20 clocks before the model starts
+to track. The 128-sample transistor record at bin 61 is model_record in the
+second mode, and the figures keep the first mode's names.
+
+### Second sample
+
+In the second mode the hold node takes a second sample when the top switch
+opens after the bottom plate. The noise deck integrates the hold node's noise
+with ph1e held low and the top switch on (the island), and measures the share
+of it that the hold node keeps once the bottom plate is back on vss. A unit
+current is injected into each hold node in hold at 10 MHz, with the bottom plate
+floating and then grounded, and the ratio of the two responses is
+C_eff / (C_top + Ch). The bench computes
+
+sigma_sampled = gain x sqrt(first^2 + (share x island)^2)
+
+where first is the noise across the hold capacitors in track, as in the first
+mode, and gain is the follower's gain at 1 MHz. A share above 1 or a response
+that is not positive stops the bench.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| first sample, across the hold capacitors (uV) | 67.10 | 57.79 | 76.65 |
+| island, hold nodes with the bottom plate floating (uV) | 183.4 | 189.3 | 191.2 |
+| share C_eff / (C_top + Ch) | 0.0639 | 0.0580 | 0.0712 |
+| second sample, share x island (uV) | 11.7 | 11.0 | 13.6 |
+| follower gain at 1 MHz | 0.9839 | 0.9853 | 0.9824 |
+
+Every figure is differential. At the fast corner (85 C) the second sample is
+13.6 uV, about 9.6 uV a side, and it raises sigma_sampled by 1.6% over the
+first sample alone (1.5% at typical, 1.8% at slow).
+
+### Fit
+
+The fits are those of the first mode. The sampling instant a(v) now stands
+for the fall of ph1e together with the share of the input's change that
+reaches the held value before ph1 falls. On the same clock generator at
+typical, a0 is 214.6 ps in the second mode and 339.8 ps in the first (the
+first-mode run at the end of this section).
+
+### Results
+
+From `make model-bottom` and `make model-bottom-spectra`, with one exception:
+the clock generator is a schematic stand-in that has mode and ph1e, because the
+drawn clock generator does not have them yet. The run used a copy of
+work/model_bottom.toml that names that schematic for bh_clkgen, with the same
+`signoff sim` command and run folder as `make model-bottom`, and the spectra
+were drawn from it by the commands of `make model-bottom-spectra`. The other
+analog cells are extracted, with parallel fingers merged. The figures are
+pending the drawn clock generator, and `make model-bottom` will be run again
+once it is in place.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| transistor SFDR, 128 samples (dBc) | 77.28 | 76.39 | 73.09 |
+| model SFDR, 128 samples, noise off (dBc) | 77.70 | 77.30 | 73.06 |
+| sfdr_delta_db (dB) | 0.42 | 0.90 | 0.03 |
+| sfdr4096_dbc, noise on (dBc) | 78.19 | 77.72 | 73.40 |
+| sndr4096_db (dB) | 65.35 | 66.79 | 63.77 |
+| tau (ps) | 364.9 | 425.5 | 318.5 |
+| a0 (ps) | 214.6 | 260.1 | 174.1 |
+| a1 (ps/V) | 0.071 | 0.071 | 0.020 |
+| a2 (ps/V2) | -2.30 | -4.34 | -3.63 |
+| a3 (ps/V3) | -0.64 | -0.34 | -0.09 |
+| sigma_sampled (uV) | 67.0 | 58.0 | 76.5 |
+| sigma_follower (uV) | 126.3 | 104.6 | 147.3 |
+| t_ref (ns) | 177.5 | 248.1 | 132.9 |
+| residual of the sampling-instant fit (uV rms) | 2.1 | 5.1 | 0.8 |
+| gain error beside a(v) (ppm) | 326 | 23 | 228 |
+
+Icarus and Verilator gave the same 128 samples at every corner
+(simulators_delta_uv = 0). The spectra are in doc/spectrum_bottom_typical.png,
+doc/spectrum_bottom_slow.png and doc/spectrum_bottom_fast.png.
+
+A corner took 5.3 to 5.6 minutes of wall time, with the three corners running
+together beside other work on the machine. model_record took 118 to 131 s,
+model_staircase and model_sine 66 to 70 s each, model_step 36 s, the noise and
+startup decks 4 to 5 s, and the model in both simulators 25 to 27 s.
+
+On the same stand-in, `signoff sim` of bench model at typical (first mode) gave
+sfdr_delta_db = 0.66 dB, with 77.22 dBc on the transistors and 77.88 dBc from
+the model, against 0.81 dB in the first mode's results above, which were made
+before the core had its bottom-plate switches. The fit of the bench as changed
+for the second mode, run on the deck outputs of that first-mode run, writes
+its parameter file byte for byte as the run did.
