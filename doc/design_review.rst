@@ -380,3 +380,98 @@ finding of the drawing itself, E1, is added.
        ``extracted``.
      - finger_caps (work/finger_caps.sp), tests/test_reduce.py, signoff's
        pex check
+
+Review of the second mode
+-------------------------
+
+The findings below are those of the review of the whole-macro plan that bear
+on the second mode (T1, T3, T5, n2 to n6 and n9), each with the run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1 hold-node step
+     - when ph1e returns, the isolated hold node steps by nearly the whole
+       excursion of the floating bottom plate, in common mode, and a return
+       at 3 ns would land in the droop windows and kick vbp from both
+       followers at once.
+     - serious
+     - ph1e rises again 300 ps to 2 ns after ph1 falls. The second-mode
+       hold-step bench prints the differential output's change over the last
+       4 ns of the hold, with each output's own change beside it, and
+       settle_bottom holds the differential one to 0.1 mV.
+     - ph1e_return, settle_bottom (hold_step_bottom), core_bottom_step
+       (work/core_bottom_step.sp)
+   * - T3 ph1e lead window
+     - the clock generator's delays spread by about 2 between corners and
+       crossings, so a 100 to 200 ps window would not hold everywhere.
+     - serious
+     - the window is 100 to 250 ps at every corner and crossing. ph1e's
+       fall is taken from the clock through fewer like stages than ph1's,
+       so the lead is a difference of like delays.
+     - ph1e_lead at the three corners, clkgen_edges at the five crossings
+       (``make crossings``)
+   * - T5 CI time
+     - a second-mode SFDR on the macro and the model's second-mode fit in CI
+       would add about 80 CPU minutes.
+     - serious
+     - the second-mode SFDR runs on the analog chain with the mode from a
+       source, the macro in the second mode is shown by a 32-sample function
+       record, and the model's second-mode fit is ``make model-bottom``,
+       outside CI. The README tables each bench's minutes.
+     - sfdr_bottom (dynamic_bottom), function_bottom, macro_function_bottom,
+       the README's run-time table
+   * - n2 bottom-plate parasitic
+     - the floating bottom plate's own capacitance raises the share of the
+       input's change between the two falls that the held value keeps.
+     - minor
+     - the switch sits under the inner edge of its hold capacitor with a
+       short Metal5 strap. The extraction gives 24.9 fF of wiring on each
+       plate, 39 to 44 fF with the switch.
+     - core_plate_ron (work/core_plate_ron.sp), noise_bottom's share
+   * - n3 headroom
+     - the bottom-plate switch's charge raises both held values, out of the
+       follower's headroom at slow.
+     - minor
+     - hold_step_bottom prints the common-mode rise of the held outputs
+       (common_step_mv), and dynamic_bottom prints the least source-drain
+       voltage of the follower's current source over its record
+       (source_vsd_mv), with the rise in it.
+     - hold_step_bottom, dynamic_bottom
+   * - n4 second-mode noise
+     - the second mode takes a second sample on the hold node when the top
+       switch opens after the bottom plate.
+     - minor
+     - noise_bottom adds that sample at the share of it that the held value
+       keeps, measured by charge injection with the bottom plate floating
+       and grounded.
+     - noise_bottom
+   * - n5 stress in the second mode
+     - ph1e adds edges at 1.32 V.
+     - minor
+     - the stress bench's second wake-up runs in the second mode, and the
+       clock generator's and the sequencer's stress benches scan both modes.
+     - stress, stress_clkgen, stress_seq
+   * - n6 wire estimates
+     - ph1e and the mode line had no wire estimate.
+     - minor
+     - benches/analog_loads.inc carries ph1e's line and
+       benches/macro_fixture.inc the mode line, set to the drawn routes once
+       the macro was drawn.
+     - every macro and chain bench
+   * - n9 mode register
+     - a mode flop loaded on en's release would break the timing exception
+       on en.
+     - minor
+     - bh_seq loads mode on its step from OFF to REF, after the
+       synchroniser, and en clears it. The sequencer's testbench checks the
+       mode at each wake-up and that a change or a one-cycle pulse of the
+       pin while en is high does nothing.
+     - seq_bench (seq_sim), flow_setup and flow_hold
