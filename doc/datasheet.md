@@ -19,6 +19,7 @@ through a counted wake-up of 24 clocks.
 | in_p, in_n | analog in | differential input, 0 to 0.4 V each around 0.2 V |
 | clk | logic in | 40 MHz sample clock, high is track, the sample is taken at its fall |
 | en | logic in | high runs the macro, low is power-down and resets the sequencer at once |
+| bottom_plate | logic in | sampling mode, taken at each wake-up: low samples on the hold capacitors' top plates (first mode, the default), high on their bottom plates (second mode); may change only while en is low |
 | out_p, out_n | analog out | held differential output, each loaded by 1 pF |
 | ready | logic out | high once the output is valid after a wake-up |
 
@@ -36,6 +37,30 @@ Logic levels are 0 and vdd.
 
 The corners of the results are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V,
 -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
+
+## Sampling modes
+
+In the first mode each hold capacitor's bottom plate stays on vss, and the
+sample is taken when the bootstrapped switch opens at the fall of ph1. In the
+second mode an NMOS switch from each bottom plate to vss (40 um, about 16 ohm)
+opens first, on ph1e, 100 to 250 ps before ph1 falls. Its source is at vss and
+its gate swing does not depend on the input, so the instant at which the
+charge on each hold capacitor is frozen does not move with the input. ph1e
+rises again 300 ps to 2 ns after ph1 falls, and the hold node then steps by
+nearly the whole excursion of the floating bottom plate, in common mode. Both
+outputs settle before the end of the hold.
+
+The sequencer registers bottom_plate on its step from OFF to REF, the second
+falling clock edge after en rises, and keeps it until en falls. A change of the
+pin while en is high, a glitch included, does nothing until the next wake-up.
+The registered mode goes to the clock generator, which holds ph1e high in the
+first mode.
+
+| signal | first mode | second mode |
+|---|---|---|
+| ph1e | high | falls 100 to 250 ps before ph1, rises 300 ps to 2 ns after ph1 falls |
+| sampling instant | fall of the bootstrapped switch's gate, which moves with the input | fall of ph1e at the bottom-plate switch |
+| held common mode | | a few mV higher, from the bottom-plate switch's charge |
 
 ## Wake-up
 
