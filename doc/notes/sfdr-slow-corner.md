@@ -141,6 +141,15 @@ cause itself.
 
     signoff sim work/blocks.toml core_aperture --corner fast,slow,typical
 
+Later runs (SFDR in the second sampling mode) show that this shift does not set
+the fast corner's spur. The core alone gives 73.04 dBc at fast with the input
+at bin 3, where a timing error is 20 times smaller, against 72.20 dBc at bin 61,
+so the moving instant costs at most 0.84 dB. The follower's static curve
+(-76 dBc at fast) and the hold node's static error from the top switch's charge
+(-84 dBc) set it, in phase, as the static curve above already gives (-73.1 dBc
+from the input at fast). The second mode removes most of the 0.84 dB but
+neither static term.
+
 ## Runs
 
     signoff sim signoff/bursthold.toml dynamic --corner slow
