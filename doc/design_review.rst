@@ -309,12 +309,15 @@ finding of the drawing itself, E1, is added.
      - at fast the switch opens later for a low input than for a high one,
        which sets the fast corner's third harmonic.
      - serious
-     - the cause is recorded in the SFDR note (the pause after ph1 lies over
+     - the shift is recorded in the SFDR note (the pause after ph1 lies over
        the threshold at fast, and the bottom plate rises 171 mV over a 0 V
-       input). It is not mended in the first mode, because the candidate
-       (a larger Ccomp) moves the start of track and the slow corner; the
-       second mode removes the cause.
-     - core_aperture (work/core_aperture.sp), dynamic at fast
+       input). Later runs at a low signal frequency and in the second mode
+       show that it costs at most 0.84 dB there; the follower's static curve
+       (-76 dBc) and the top switch's charge on the hold node (-82 to
+       -84 dBc) set the fast corner's third harmonic in both modes
+       (doc/notes/sfdr-second-mode.md).
+     - core_aperture (work/core_aperture.sp), sfdr_core and sfdr_static
+       (work/sfdr_modes.toml), dynamic at fast
    * - D5 static spur at slow
      - the slow corner's third harmonic is static, not from the sampling
        instant.
