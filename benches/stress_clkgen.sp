@@ -1,4 +1,4 @@
-bursthold stress_clkgen: clock generator and switch pair through run rising, and falling in mid-track and mid-hold
+bursthold stress_clkgen: clock generator and switch pair through run rising, and falling in mid-track and mid-hold, in both sampling modes
 vdd vdd 0 pwl(0 0 10n {vdd})
 
 * 40 MHz clock through its source resistance, high is track
@@ -12,7 +12,14 @@ vrun_b run_b 0 pwl(0 {vdd} 62.5n {vdd} 62.6n 0 307.14n 0 307.24n {vdd} 362.5n {v
 xdriver run run_b vdd 0 sg13g2_inv_1
 xwire_run run 0 cparasitic c=10f
 
-xclk vdd 0 clk run ph1 ph1_b ph2 ph2_b bh_clkgen
+* mode from a flop's output stage as well; the first run keeps it low, the second raises it at 30 ns
+* while run is low, as the sequencer does at its step from OFF to REF
+.param second_mode=0
+vmode_b mode_b 0 pwl(0 {vdd} 30n {vdd} 30.1n {vdd*(1-second_mode)})
+xmode_driver mode mode_b vdd 0 sg13g2_inv_1
+xwire_mode mode 0 cparasitic c=10f
+
+xclk vdd 0 clk run mode ph1 ph1_b ph2 ph2_b ph1e bh_clkgen
 
 * phase lines to the switch pair, as in the macro
 xwire_ph1 ph1 0 cparasitic c=12f
@@ -27,12 +34,22 @@ rin_p source_p in_p 50
 rin_n source_n in_n 50
 xcore vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b bh_core
 
+* stand-in for the core's two bottom-plate switches and 200 um of ph1e line, until bh_core is redrawn
+* with them
+xbottom_p 0 ph1e 0 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xbottom_n 0 ph1e 0 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xwire_ph1e ph1e 0 cparasitic c=40f
+
 .tran 20p 700n 0 100p
 
 .control
 set filetype=binary
 run
 write stress.raw
+alterparam second_mode=1
+reset
+run
+write stress_mode2.raw
 quit
 .endc
 .end

@@ -275,31 +275,31 @@ T {two stages from clk where ph1 has six, so the lead is the delay of the clock 
 T {the 3.5 um early pmos sets the lead to 110 ps at ff, 1.32 V, -40 C and 226 ps at slow, and ph1e returns one inverter after ph2_b, 440 to 880 ps after ph1} 0 940 0 0 0.2 0.2 {}
 T {32 um stack and 24 um pmos: ph1e falls in 75 ps into 220 fF at typical; the pmos on early only holds ph1e in track} 1440 1160 0 0 0.2 0.2 {}
 T {drive_mid is pulled to vss while armed is low, so it stays still in the first mode and in the hold; a pull-up on early would swing it every cycle and kick armed below vss through the 32 um gate} 1440 1180 0 0 0.2 0.2 {}
-T {the 2 um nmos of early holds it when drive_mid is discharged in mid-track, as when run falls in the second mode} 1440 1200 0 0 0.2 0.2 {}
-T {the modegate nand takes mode on its upper nmos, so its stack node follows ph2_b in both modes} 0 1160 0 0 0.2 0.2 {}
+T {the 2 um pull-down holds the kick from the fall of early to 60 mV below vss, and the 2 um nmos of early holds early when drive_mid is discharged in mid-track, as when run falls in the second mode} 1440 1200 0 0 0.2 0.2 {}
+T {mode on the lower nmos of the modegate nand: in the second mode its stack node sits at vss, so ph2_b edges do not reach the mode line} 0 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNmodegatea l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l301 lab=armed_b}
-C {lab_pin.sym} -20 1000 0 0 {name=l302 lab=mode}
+C {lab_pin.sym} -20 1000 0 0 {name=l302 lab=ph2_b}
 C {lab_pin.sym} 20 1030 0 1 {name=l303 lab=modegate_mid}
 C {lab_pin.sym} 20 1000 0 1 {name=l304 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1000 0 0 {name=MNmodegateb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 970 0 1 {name=l305 lab=modegate_mid}
-C {lab_pin.sym} 140 1000 0 0 {name=l306 lab=ph2_b}
+C {lab_pin.sym} 140 1000 0 0 {name=l306 lab=mode}
 C {lab_pin.sym} 180 1030 0 1 {name=l307 lab=vss}
 C {lab_pin.sym} 180 1000 0 1 {name=l308 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1100 0 0 {name=MPmodegatea l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1070 0 1 {name=l309 lab=vdd}
-C {lab_pin.sym} 300 1100 0 0 {name=l310 lab=mode}
+C {lab_pin.sym} 300 1100 0 0 {name=l310 lab=ph2_b}
 C {lab_pin.sym} 340 1130 0 1 {name=l311 lab=armed_b}
 C {lab_pin.sym} 340 1100 0 1 {name=l312 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 1100 0 0 {name=MPmodegateb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1070 0 1 {name=l313 lab=vdd}
-C {lab_pin.sym} 460 1100 0 0 {name=l314 lab=ph2_b}
+C {lab_pin.sym} 460 1100 0 0 {name=l314 lab=mode}
 C {lab_pin.sym} 500 1130 0 1 {name=l315 lab=armed_b}
 C {lab_pin.sym} 500 1100 0 1 {name=l316 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1100 0 0 {name=MPmodegatem l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1070 0 1 {name=l317 lab=vdd}
-C {lab_pin.sym} 620 1100 0 0 {name=l318 lab=ph2_b}
+C {lab_pin.sym} 620 1100 0 0 {name=l318 lab=mode}
 C {lab_pin.sym} 660 1130 0 1 {name=l319 lab=modegate_mid}
 C {lab_pin.sym} 660 1100 0 1 {name=l320 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MNarmed l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -342,7 +342,7 @@ C {lab_pin.sym} 1940 1070 0 1 {name=l349 lab=vdd}
 C {lab_pin.sym} 1900 1100 0 0 {name=l350 lab=early}
 C {lab_pin.sym} 1940 1130 0 1 {name=l351 lab=ph1e}
 C {lab_pin.sym} 1940 1100 0 1 {name=l352 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=MNdrivem l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=MNdrivem l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 970 0 1 {name=l353 lab=drive_mid}
 C {lab_pin.sym} 2060 1000 0 0 {name=l354 lab=armed_b}
 C {lab_pin.sym} 2100 1030 0 1 {name=l355 lab=vss}
