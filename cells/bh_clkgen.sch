@@ -270,13 +270,13 @@ C {lab_pin.sym} -80 770 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} -80 800 0 1 {name=l211 lab=vdd}
 T {each stack node is pulled to vdd while its lower nmos is off, so it never floats and cannot be kicked below vss} -340 740 0 0 0.2 0.2 {}
 T {early phase for the second mode} 0 860 0 0 0.3 0.3 {}
-T {ph1e = clk or not armed, armed = mode and ph2_b: with mode low it stays at vdd, with mode high it falls with clk and rises with ph2} 0 900 0 0 0.2 0.2 {}
+T {ph1e = clk or not armed, armed = mode and ph2_b: with mode low it stays at vdd, with mode high it falls with clk and rises one inverter after ph2_b, 370 to 765 ps after ph1} 0 900 0 0 0.2 0.2 {}
 T {two stages from clk where ph1 has six, so the lead is the delay of the clock gate, clkg, latch and pre stages less the slower nand driver, and it tracks the corner} 0 920 0 0 0.2 0.2 {}
-T {the 3.5 um early pmos sets the lead to 110 ps at ff, 1.32 V, -40 C and 226 ps at slow, and ph1e returns one inverter after ph2_b, 440 to 880 ps after ph1} 0 940 0 0 0.2 0.2 {}
-T {32 um stack and 24 um pmos: ph1e falls in 75 ps into 220 fF at typical; the pmos on early only holds ph1e in track} 1440 1160 0 0 0.2 0.2 {}
+T {the 2.5 um early pmos sets the lead on the drawn cell: 110 ps at ff, 1.32 V, -40 C and 238 ps at slow; the schematic reads 10 to 35 ps less, because the pre-layout overlap estimate of the 32 um stack exceeds the drawn one} 0 940 0 0 0.2 0.2 {}
+T {32 um stack and 24 um pmos: ph1e falls in 59 ps into 220 fF at typical on the drawn cell; the pmos on early only holds ph1e in track} 1440 1160 0 0 0.2 0.2 {}
 T {drive_mid is pulled to vss while armed is low, so it stays still in the first mode and in the hold; a pull-up on early would swing it every cycle and kick armed below vss through the 32 um gate} 1440 1180 0 0 0.2 0.2 {}
 T {the 2 um pull-down holds the kick from the fall of early to 60 mV below vss, and the 2 um nmos of early holds early when drive_mid is discharged in mid-track, as when run falls in the second mode} 1440 1200 0 0 0.2 0.2 {}
-T {mode on the lower nmos of the modegate nand: in the second mode its stack node sits at vss, so ph2_b edges do not reach the mode line} 0 1160 0 0 0.2 0.2 {}
+T {mode on the lower nmos of the modegate nand: in the second mode its stack node sits at vss, so ph2_b edges do not reach the mode line; the 2/4 um armed inverter loads armed_b against the ph2_b edges and holds armed against the stack node's swing} 0 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNmodegatea l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l301 lab=armed_b}
 C {lab_pin.sym} -20 1000 0 0 {name=l302 lab=ph2_b}
@@ -302,12 +302,12 @@ C {lab_pin.sym} 660 1070 0 1 {name=l317 lab=vdd}
 C {lab_pin.sym} 620 1100 0 0 {name=l318 lab=mode}
 C {lab_pin.sym} 660 1130 0 1 {name=l319 lab=modegate_mid}
 C {lab_pin.sym} 660 1100 0 1 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MNarmed l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MNarmed l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l321 lab=armed}
 C {lab_pin.sym} 780 1000 0 0 {name=l322 lab=armed_b}
 C {lab_pin.sym} 820 1030 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} 820 1000 0 1 {name=l324 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=MParmed l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=MParmed l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1070 0 1 {name=l325 lab=vdd}
 C {lab_pin.sym} 940 1100 0 0 {name=l326 lab=armed_b}
 C {lab_pin.sym} 980 1130 0 1 {name=l327 lab=armed}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 1140 970 0 1 {name=l329 lab=early}
 C {lab_pin.sym} 1100 1000 0 0 {name=l330 lab=clk}
 C {lab_pin.sym} 1140 1030 0 1 {name=l331 lab=vss}
 C {lab_pin.sym} 1140 1000 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1100 0 0 {name=MPearly l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1100 0 0 {name=MPearly l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1070 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 1260 1100 0 0 {name=l334 lab=clk}
 C {lab_pin.sym} 1300 1130 0 1 {name=l335 lab=early}

@@ -22,13 +22,18 @@ COLUMN = 0.26
 FREE = 3.3
 
 # bottom pins in the core's order and pitch, so the phase lines drop straight onto its top
-BOTTOM_PINS = {"vdd": -2.5, "vss": -1.5, "ph1": -0.5, "ph1_b": 0.5, "ph2": 1.5, "ph2_b": 2.5}
+BOTTOM_PINS = {"vdd": -3.0, "vss": -2.0, "ph1": -1.0, "ph1_b": 0.0, "ph2": 1.0, "ph2_b": 2.0, "ph1e": 3.0}
 
 TOP_RIGHT = ["gate", "dly1_1", "dly1_2", "latch2", "pre2", "cpre2"]
-TOP_LEFT = ["clkg", "dly2_1", "dly2_2", "latch1", "pre1", "cpre1"]
-BOTTOM_LEFT = ["cmid1", "cdrv1", "mid1", "drv1"]
+TOP_LEFT = ["clkg", "modegate", "dly2_1", "dly2_2", "latch1", "pre1", "cpre1", "early", "armed"]
+BOTTOM_LEFT = ["drive", "cmid1", "cdrv1", "mid1", "drv1"]
 BOTTOM_RIGHT = ["cmid2", "cdrv2", "mid2", "drv2"]
-NANDS = ("gate", "latch1", "latch2")
+NANDS = ("gate", "latch1", "latch2", "modegate")
+DRIVERS = ("drive",)
+SECOND_MODE = ("early", "modegate", "armed", "drive")
+# the modegate's output leaves from the inner end of its bar, away from the ph2_b joiner, because the
+# phase line's edges, coupled into armed_b through a neighbouring column, push it past the rails
+QUIET_OUTPUTS = ("modegate",)
 
 
 def read_netlist(path):
@@ -119,7 +124,8 @@ class Clkgen:
         return self.devices[name]
 
     def mos(self, frame, name, x0, stripes):
-        # stripes: per source/drain column, "rail" or the local y that it reaches in the gap
+        # stripes: per source/drain column, "rail", the local y that it reaches in the gap, ("under", y)
+        # for a y on the rail side of the device, or None
         device = self.device(name)
         row = frame.row
         cell = self.drawing.pcell(device["kind"], w=text_um(device["w"]), l=text_um(device["l"]), ng=str(device["ng"]))
@@ -131,12 +137,15 @@ class Clkgen:
         if len(fingers) != device["ng"] or len(columns) != len(stripes):
             raise SystemExit("%s: %d fingers and %d stripes drawn" % (name, len(fingers), len(columns)))
         for (left, right), target in zip(columns, stripes):
-            if device["kind"] == "nmos":
-                end = 0.5 if target == "rail" else target + 0.08
-                frame.box("Metal1", x0 + left, y0, x0 + right, end)
+            if target is None:
+                continue
+            if isinstance(target, tuple):
+                start, end = (y0, target[1] - 0.08) if device["kind"] == "nmos" else (y0 + height, target[1] + 0.08)
+            elif device["kind"] == "nmos":
+                start, end = y0, 0.5 if target == "rail" else target + 0.08
             else:
-                end = row.tap + 0.5 if target == "rail" else target - 0.08
-                frame.box("Metal1", x0 + left, y0 + height, x0 + right, end)
+                start, end = y0 + height, row.tap + 0.5 if target == "rail" else target - 0.08
+            frame.box("Metal1", x0 + left, start, x0 + right, end)
         width = self.extent(cell, "Activ").width()
         return [(x0 + left, x0 + right) for left, right in fingers], [(x0 + left, x0 + right) for left, right in columns], width
 
@@ -215,15 +224,74 @@ class Clkgen:
         frame.box("Metal1", start, row.middle - 0.15, end, row.middle + 0.15)
         return {
             "inputs": [(nb["gate"], x0 - CONTACT, row.middle, True), (na["gate"], joint + 0.1, sum(row.n_bar) / 2, False)],
-            "output": na["drain"], "bar": (start, end), "pin": end - 0.08,
+            "output": na["drain"], "bar": (start, end), "pin": start + 0.08 if stage in QUIET_OUTPUTS else end - 0.08,
             "right": joint + 0.35,
+        }
+
+    def drive(self, frame, x0, stage):
+        # nand driver with many fingers: nmos b (lower, chained input) and a side by side, the stack node
+        # on a bridge over b and a bar under a, which runs on to the pull-down m beyond a's joiner
+        row = frame.row
+        na, nb, nm = (self.devices["MN%s%s" % (stage, k)] for k in "abm")
+        pa, pb = self.devices["MP%sa" % stage], self.devices["MP%sb" % stage]
+        stack = nb["drain"]
+        if na["source"] != stack or nm["drain"] != stack or pb["gate"] != nb["gate"] or pa["gate"] != na["gate"]:
+            raise SystemExit("%s is not the nand driver with a stack pull-down that the layout expects" % stage)
+        if nb["ng"] % 2 or na["ng"] % 2 or nm["ng"] != 1:
+            raise SystemExit("%s: the stack devices need an even finger count and the pull-down one finger" % stage)
+        under = N_FLOOR - 0.29
+
+        fb, cb, wb = self.mos(frame, "MN%sb" % stage, x0, ["rail" if k % 2 == 0 else row.bridge for k in range(nb["ng"] + 1)])
+        xa = x0 + wb + 0.4
+        stripes = [("under", under) if k % 2 == 0 else row.middle for k in range(na["ng"] + 1)]
+        fa, ca, wa = self.mos(frame, "MN%sa" % stage, xa, stripes)
+        fpb, cpb, wpb = self.mos(frame, "MP%sb" % stage, x0, ["rail" if k % 2 == 0 else row.middle for k in range(pb["ng"] + 1)])
+        xpa = x0 + wpb + 0.4
+        fpa, cpa, wpa = self.mos(frame, "MP%sa" % stage, xpa, ["rail" if k % 2 == 0 else row.middle for k in range(pa["ng"] + 1)])
+        joint = max(xa + wa, xpa + wpa) + 0.3
+        xm = joint + 0.9
+        fm, cm, wm = self.mos(frame, "MN%sm" % stage, xm, [("under", under), "rail"])
+
+        # one pSD over both pmos, whose own implants stand closer than pSD.b
+        tall = max(pa["w"] / pa["ng"], pb["w"] / pb["ng"])
+        frame.box("pSD", x0 - 0.18, row.bottom_p - 0.3, xpa + wpa + 0.18, row.bottom_p + tall + 0.3)
+        self.gate_bars(frame, fb, "nmos", x0 - 0.45, fb[-1][1])
+        self.gate_bars(frame, fpb, "pmos", x0 - 0.45, fpb[-1][1])
+        self.gate_bars(frame, fa, "nmos", fa[0][0], joint + 0.2)
+        self.gate_bars(frame, fpa, "pmos", fpa[0][0], joint + 0.2)
+        frame.box("GatPoly", x0 - 0.45, row.n_bar[0], x0 - 0.25, row.p_bar[1])
+        frame.box("GatPoly", joint, row.n_bar[0], joint + 0.2, row.p_bar[1])
+        contact_m = xm + wm + 0.35
+        self.gate_bars(frame, fm, "nmos", fm[0][0], contact_m + 0.1)
+        self.contact(frame, x0 - CONTACT, row.middle)
+        self.contact(frame, joint + 0.1, sum(row.n_bar) / 2)
+        self.contact(frame, contact_m, sum(row.n_bar) / 2)
+
+        # stack node: bridge over b to a's first column, which also drops to the bar under a and m
+        frame.box("Metal1", cb[1][0], row.bridge - 0.08, ca[0][1], row.bridge + 0.08)
+        frame.box("Metal1", ca[0][0], frame.row.top_n, ca[0][1], row.bridge + 0.08)
+        frame.box("Metal1", ca[0][0], under - 0.08, cm[0][1], under + 0.08)
+
+        drains = ca[1::2] + cpb[1::2] + cpa[1::2]
+        start, end = min(c[0] for c in drains), max(c[1] for c in drains)
+        frame.box("Metal1", start, row.middle - 0.15, end, row.middle + 0.15)
+        return {
+            "inputs": [(nb["gate"], x0 - CONTACT, row.middle, True), (na["gate"], joint + 0.1, sum(row.n_bar) / 2, False),
+                       (nm["gate"], contact_m, sum(row.n_bar) / 2, False)],
+            "output": na["drain"], "bar": (start, end), "pin": end - 0.08,
+            "right": contact_m + 0.35,
         }
 
     def stages(self, frame, names, start=0.6):
         # draws a chain along the frame; returns its pins and the local x where it ends
         x, previous, placed = start, None, []
         for stage in names:
-            made = self.nand(frame, x, stage) if stage in NANDS else self.inverter(frame, x, stage)
+            if stage in NANDS:
+                made = self.nand(frame, x, stage)
+            elif stage in DRIVERS:
+                made = self.drive(frame, x, stage)
+            else:
+                made = self.inverter(frame, x, stage)
             chained = previous is not None and made["inputs"][0][0] == previous["output"] and made["inputs"][0][3]
             if chained:
                 frame.box("Metal1", previous["bar"][1], frame.row.middle - 0.15, x - CONTACT + 0.13, frame.row.middle + 0.15)
@@ -268,7 +336,8 @@ def main():
     def finger(names, kind):
         found = []
         for stage in names:
-            for key in ([k for k in devices if k[2:-1] == stage and k[:2] == kind] if stage in NANDS else [kind + stage]):
+            grouped = stage in NANDS or stage in DRIVERS
+            for key in ([k for k in devices if k[2:-1] == stage and k[:2] == kind] if grouped else [kind + stage]):
                 found.append(devices[key]["w"] / devices[key]["ng"])
         return max(found)
 
@@ -277,13 +346,14 @@ def main():
     top = Row(finger(top_names, "MN"), finger(top_names, "MP"))
     top_base = bottom.tap + top.tap + 1.0
 
+    # the early phase's driver makes the lower left chain the longer one, and the cell grows to the left
     clk = Clkgen(devices)
     drawing, cell = clk.drawing, clk.top
-    span = max(clk.length(BOTTOM_LEFT, bottom), clk.length(BOTTOM_RIGHT, bottom))
+    left_span, right_span = clk.length(BOTTOM_LEFT, bottom), clk.length(BOTTOM_RIGHT, bottom)
     frames = []
     for row, origin, sign, base, flip, names in (
             (top, FREE, 1, top_base, True, TOP_RIGHT), (top, -FREE, -1, top_base, True, TOP_LEFT),
-            (bottom, -FREE - span, 1, 0.0, False, BOTTOM_LEFT), (bottom, FREE + span, -1, 0.0, False, BOTTOM_RIGHT)):
+            (bottom, -FREE - left_span, 1, 0.0, False, BOTTOM_LEFT), (bottom, FREE + right_span, -1, 0.0, False, BOTTOM_RIGHT)):
         frame = Frame(drawing, cell, row, origin, sign, base, flip)
         placed, end = clk.stages(frame, names)
         frames.append((frame, placed))
@@ -293,15 +363,15 @@ def main():
 
     # rails and the shared well
     drawn = cell.dbbox()
-    edge = round(max(-drawn.left, drawn.right) + 1.0, 2)
+    left, right = round(drawn.left - 1.0, 2), round(drawn.right + 1.0, 2)
     box = lambda layer, *xy: drawing.box(cell, layer, *xy)
     for y0 in (0.0, top_base - RAIL):
-        drawing.place(cell, drawing.pcell("ptap1", w=text_um(2 * edge), l=text_um(RAIL)), -edge, y0)
-        box("Metal1", -edge, y0 + 0.05, edge, y0 + RAIL - 0.05)
+        drawing.place(cell, drawing.pcell("ptap1", w=text_um(right - left), l=text_um(RAIL)), left, y0)
+        box("Metal1", left, y0 + 0.05, right, y0 + RAIL - 0.05)
     well_low, well_high = bottom.bottom_p - 0.31, top_base - top.bottom_p + 0.31
-    drawing.place(cell, drawing.pcell("ntap1", w=text_um(2 * edge - 2.6), l="1u"), -edge + 1.3, bottom.tap)
-    box("Metal1", -edge + 1.3, bottom.tap + 0.05, edge - 1.3, bottom.tap + 0.95)
-    box("NWell", -edge, well_low, edge, well_high)
+    drawing.place(cell, drawing.pcell("ntap1", w=text_um(right - left - 2.6), l="1u"), left + 1.3, bottom.tap)
+    box("Metal1", left + 1.3, bottom.tap + 0.05, right - 1.3, bottom.tap + 0.95)
+    box("NWell", left, well_low, right, well_high)
 
     # trunks on metal2 across the well, columns on metal3 down from the pins and the bottom edge
     bottom_edge, top_edge = -0.6, top_base + 0.6
@@ -323,17 +393,34 @@ def main():
                     return True
         return False
 
+    # edge pins: the phases at the core's columns, clk, run and mode above their gate inputs, so mode
+    # enters 9 um from run and runs beside no clock trunk
+    for net in ("clk", "run", "mode"):
+        if net not in pins:
+            raise SystemExit("no pin for %s" % net)
+    top_x = {"clk": max(x for x, _ in pins["clk"]), "run": pins["run"][0][0], "mode": pins["mode"][0][0]}
+    edges = {net: (x, bottom_edge) for net, x in BOTTOM_PINS.items() if net in pins}
+    edges.update({net: (x, top_edge) for net, x in top_x.items()})
+    direct = [net for net in top_x if len(pins[net]) == 1 and abs(pins[net][0][0] - top_x[net]) < 1e-6]
+
     # nets of one row take the tracks nearest to it, nets between the rows those in the middle
-    routed = [net for net in pins if len(pins[net]) + (net in BOTTOM_PINS) > 1]
+    routed = [net for net in pins if net not in direct and len(pins[net]) + (net in edges) > 1]
     middle = (tracks[0] + tracks[-1]) / 2
 
     def side(net):
-        rows = {py > middle for _, py in pins[net]} | ({False} if net in BOTTOM_PINS else set())
+        rows = {py > middle for _, py in pins[net]} | ({edges[net][1] > middle} if net in edges else set())
         return rows.pop() if len(rows) == 1 else None
 
-    order = sorted(routed, key=lambda net: (side(net) is None, -(max(p[0] for p in pins[net]) - min(p[0] for p in pins[net]))))
+    def reach(net):
+        xs = [p[0] for p in pins[net]] + ([edges[net][0]] if net in edges else [])
+        return max(xs) - min(xs)
+
+    # the second mode's nets go last, so the first mode's nets keep the tracks they had without them
+    second = {devices[name][pin] for name in devices for stage in SECOND_MODE if name[2:-1] == stage or name[2:] == stage
+              for pin in ("drain", "gate", "source")}
+    order = sorted(routed, key=lambda net: (net in second, side(net) is None, -reach(net)))
     for net in order:
-        xs = [p[0] for p in pins[net]] + ([BOTTOM_PINS[net]] if net in BOTTOM_PINS else [])
+        xs = [p[0] for p in pins[net]] + ([edges[net][0]] if net in edges else [])
         low, high = min(xs) - 0.3, max(xs) + 0.3
         preference = {False: tracks, True: tracks[::-1], None: sorted(tracks, key=lambda t: abs(t - middle))}[side(net)]
         for y in preference:
@@ -342,8 +429,9 @@ def main():
             if any(x0 < high and low < x1 and y0 - 0.21 < y + TRUNK / 2 and y - TRUNK / 2 < y1 + 0.21 for x0, y0, x1, y1 in blocked):
                 continue
             extra = [(net, x, min(py, y), max(py, y)) for x, py in pins[net]]
-            if net in BOTTOM_PINS:
-                extra.append((net, BOTTOM_PINS[net], bottom_edge, y))
+            if net in edges:
+                x, edge_y = edges[net]
+                extra.append((net, x, min(edge_y, y), max(edge_y, y)))
             if not clash(extra):
                 break
         else:
@@ -353,7 +441,7 @@ def main():
     for net, pin in pins.items():
         if net in routed:
             continue
-        if net not in ("clk", "run") or len(pin) != 1:
+        if net not in direct:
             raise SystemExit("net %s has one pin and no way out" % net)
         x, y = pin[0]
         extra = [(net, x, y, top_edge)]
@@ -367,13 +455,21 @@ def main():
         if y1 - y0 < 0.6:
             y0, y1 = (y0 + y1) / 2 - 0.3, (y0 + y1) / 2 + 0.3
         box("Metal3", x - COLUMN / 2, y0, x + COLUMN / 2, y1)
+    # two columns of one net closer than a via pitch share the via on the trunk, joined on metal3
     for net, places in pins.items():
         for x, y in places:
             drawing.via(cell, x, y, "Metal1", "Metal3")
-            for _, t, _, _ in [tr for tr in trunks if tr[0] == net]:
+        for _, t, _, _ in [tr for tr in trunks if tr[0] == net]:
+            placed = []
+            for x in sorted(x for x, _ in places):
+                near = [other for other in placed if abs(x - other) < 0.5]
+                if near:
+                    box("Metal3", min(near[0], x) - COLUMN / 2, t - COLUMN / 2, max(near[0], x) + COLUMN / 2, t + COLUMN / 2)
+                    continue
                 drawing.via(cell, x, t, "Metal2", "Metal3")
-    for net, x in BOTTOM_PINS.items():
-        if net in routed:
+                placed.append(x)
+    for net, (x, _) in edges.items():
+        if net in routed and all(abs(x - px) > 1e-6 for px, _ in pins[net]):
             drawing.via(cell, x, [t for n, t, _, _ in trunks if n == net][0], "Metal2", "Metal3")
     drawing.via(cell, BOTTOM_PINS["vdd"], vdd_y, "Metal1", "Metal3")
     for y in (RAIL / 2, top_base - RAIL / 2):
@@ -382,9 +478,9 @@ def main():
     # ports
     for net, x in BOTTOM_PINS.items():
         drawing.label(cell, "Metal3", net, x, bottom_edge + 0.2)
-    for net in ("clk", "run"):
-        drawing.label(cell, "Metal3", net, pins[net][0][0], top_edge - 0.2)
-    labelled = set(BOTTOM_PINS) | {"clk", "run"}
+    for net, x in top_x.items():
+        drawing.label(cell, "Metal3", net, x, top_edge - 0.2)
+    labelled = set(BOTTOM_PINS) | set(top_x)
     if set(ports) - labelled:
         raise SystemExit("ports without a label: %s" % sorted(set(ports) - labelled))
 
