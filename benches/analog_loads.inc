@@ -4,14 +4,13 @@
 
 .subckt bh_analog_loads ph1 ph1_b ph2 ph2_b ph1e vbp hp hn out_p out_n top_p top_n vss
 
-* phase lines, about 60 um each from the generator to the switch pair
+* phase lines, about 60 um each from the generator to the switch pair; drawn, each is a 17.9 um
+* column of about 2 fF (doc/notes/layout-macro-route-loads.md), and ph1e's run inside bh_core is extracted
 xwire_ph1 ph1 vss cparasitic c=12f
 xwire_ph1_b ph1_b vss cparasitic c=12f
 xwire_ph2 ph2 vss cparasitic c=12f
 xwire_ph2_b ph2_b vss cparasitic c=12f
-
-* ph1e, an estimate until the macro is drawn: about 200 um of route to both bottom-plate switches
-xwire_ph1e ph1e vss cparasitic c=40f
+xwire_ph1e ph1e vss cparasitic c=12f
 
 * vbp as drawn: 321 um of Metal5 from the reference to the centre line and out to both
 * followers, between its two vdd guards, which carry most of it (layout/bursthold.py, extracted

@@ -20,18 +20,13 @@ xwire_ph1 ph1 0 cparasitic c=12f
 xwire_ph1_b ph1_b 0 cparasitic c=12f
 xwire_ph2 ph2 0 cparasitic c=12f
 xwire_ph2_b ph2_b 0 cparasitic c=12f
+xwire_ph1e ph1e 0 cparasitic c=12f
 
 * switch pair as the load, inputs at the common mode
 vcommon common 0 0.2
 rin_p common in_p 50
 rin_n common in_n 50
-xcore vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b bh_core
-
-* stand-in for the core's two bottom-plate switches and 200 um of ph1e line, until bh_core is redrawn
-* with them
-xbottom_p 0 ph1e 0 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xbottom_n 0 ph1e 0 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xwire_ph1e ph1e 0 cparasitic c=40f
+xcore vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b ph1e bh_core
 
 .tran 5p 260n
 .save v(clk) v(ph1) v(ph1_b) v(ph2) v(ph2_b) v(ph1e)

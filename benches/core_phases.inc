@@ -21,8 +21,8 @@ vph2_b ph2_b 0 pulse(0 {vdd} {start+clock_rise+ph2_b_up-ph2_b_tr/2} {ph2_b_tr} {
 + {clock_fall+ph2_b_down-ph2_b_tf/2-clock_rise-ph2_b_up-ph2_b_tr/2} {period})
 
 * ph1e for the bottom-plate switches: held at vdd unless bottom_plate=1, which opens them
-* ph1e_lead before the fall of ph1 and closes them ph1e_return after it, on ph1's ramps.
-* Both delays are estimates until the drawn generator gives its own.
-.param bottom_plate=0 ph1e_lead=150p ph1e_return=1n
+* ph1e_lead before the fall of ph1 and closes them ph1e_return after it, on ph1's ramps;
+* lead and return from the same slow run
+.param bottom_plate=0 ph1e_lead=247p ph1e_return=758p
 vph1e ph1e 0 pulse({vdd} {vdd*(1-bottom_plate)} {start+clock_fall+ph1_down-ph1e_lead-ph1_tf/2} {ph1_tf} {ph1_tr}
 + {ph1e_lead+ph1e_return-ph1_tf/2-ph1_tr/2} {period})

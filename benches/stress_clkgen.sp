@@ -26,19 +26,14 @@ xwire_ph1 ph1 0 cparasitic c=12f
 xwire_ph1_b ph1_b 0 cparasitic c=12f
 xwire_ph2 ph2 0 cparasitic c=12f
 xwire_ph2_b ph2_b 0 cparasitic c=12f
+xwire_ph1e ph1e 0 cparasitic c=12f
 
 * switch pair as the load, full-scale input
 vsource_p source_p 0 sin(0.2 0.2 19.0625meg 0 0 0)
 vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 rin_p source_p in_p 50
 rin_n source_n in_n 50
-xcore vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b bh_core
-
-* stand-in for the core's two bottom-plate switches and 200 um of ph1e line, until bh_core is redrawn
-* with them
-xbottom_p 0 ph1e 0 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xbottom_n 0 ph1e 0 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xwire_ph1e ph1e 0 cparasitic c=40f
+xcore vdd 0 in_p in_n hp hn ph1 ph1_b ph2 ph2_b ph1e bh_core
 
 .tran 20p 700n 0 100p
 
