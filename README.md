@@ -10,17 +10,17 @@ Between packets the macro sits in power-down and comes back through a counted
 wake-up.
 
 ```
-   en, clk ──►┌─────────┐──────────────────────────────────────► ready
-              │ bh_seq  │  bias_on   ┌─────────┐
-              │ (logic) ├───────────►│ bh_bias ├──── vbp ────┐
-              └────┬────┘            └─────────┘             │
-                   │ run         ┌───────────┐               │
-                   └────────────►│ bh_clkgen │◄── clk        │
-                                 └─────┬─────┘               │
-                             ph1 ph1_b │ ph2 ph2_b           ▼
-   in_p ─────────────────────►┌────────┴────┐  hp  ┌─────────────┐──► out_p ─┤ 1 pF
-   in_n ─────────────────────►│   bh_core   ├─────►│ bh_follower │──► out_n ─┤ 1 pF
-                              └─────────────┘  hn  └─────────────┘
+   en, clk,     ┌─────────┐────────────────────────────────────► ready
+   bottom_plate►│ bh_seq  │  bias_on   ┌─────────┐
+                │ (logic) ├───────────►│ bh_bias ├──── vbp ────┐
+                └────┬────┘            └─────────┘             │
+                     │ run, mode   ┌───────────┐               │
+                     └────────────►│ bh_clkgen │◄── clk        │
+                                   └─────┬─────┘               │
+                         ph1 ph1_b ph2 ph2_b ph1e              ▼
+   in_p ───────────────────────►┌────────┴────┐  hp  ┌─────────────┐──► out_p ─┤ 1 pF
+   in_n ───────────────────────►│   bh_core   ├─────►│ bh_follower │──► out_n ─┤ 1 pF
+                                └─────────────┘  hn  └─────────────┘
 ```
 
 ## Results
