@@ -77,7 +77,7 @@ crossings: all
 	  $(PYTHON) -m measure.tables build/crossings/spec --corners $(CROSSINGS) \
 		--bench startup=start_ns,ifollower_ua,headroom_mv --bench bias_pdown=idd_na \
 		--bench follower_step=diff_settle_ns,vbp_kick_mv \
-		--bench clkgen_edges=nonoverlap_ps,nonoverlap_track_ps,ph1_fall_ps \
+		--bench clkgen_edges=nonoverlap_ps,nonoverlap_track_ps,ph1_fall_ps,ph1e_lead_ps,ph1e_return_ps \
 		--bench hold_step=step_fit_mv,droop_mv --bench wakeup=ready_ns,settle_ns --bench pdown=idd_ua; } > doc/crossings.md
 
 # datasheet plots of the hold step and the wake-up, at the three corners

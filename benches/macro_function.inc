@@ -10,9 +10,12 @@ vsource_p source_p 0 sin(0.2 0.2 8.75meg 0 0 0)
 vsource_n source_n 0 sin(0.2 -0.2 8.75meg 0 0 0)
 
 .tran 250p 1.56u
-.save v(out_p) v(out_n) v(ready)
+.save v(out_p) v(out_n) v(ready) v(xdut.xanalog_ph1e)
 .meas tran ready_time when v(ready)={vdd/2} rise=1
 .meas tran ready_ns param='ready_time*1e9'
+
+* ph1e's lowest level over the record: at vdd in the first mode, near vss in the second
+.meas tran ph1e_low_v min v(xdut.xanalog_ph1e) from=0.7749u to=1.56u
 
 .control
 set wr_singlescale

@@ -7,7 +7,9 @@ sampling load on each output. Each sampling switch is an sg13_lv NMOS whose
 gate is bootstrapped from a precharged cap_cmim, with a cascoded gate pull-down,
 the recharge PMOS's n-well on the boosted node and cross-coupled dummy switches.
 Between packets the macro sits in power-down and comes back through a counted
-wake-up.
+wake-up. The pin bottom_plate chooses, at each wake-up, whether the samples are
+taken on the hold capacitors' top plates (the first mode, the default) or on
+their bottom plates (the second mode, The second mode below).
 
 ```
    en, clk,     ┌─────────┐────────────────────────────────────► ready
@@ -95,10 +97,10 @@ netgen LVS matches each (`signoff run signoff/core.toml`).
 
 | cell | width (um) | height (um) | area (um2) | matching |
 |---|---|---|---|---|
-| bh_core | 179.2 | 77.3 | 13 860 | halves mirrored, each switch interleaved finger by finger with the dummy on its hold node |
+| bh_core | 179.2 | 78.5 | 14 075 | halves mirrored, each switch interleaved finger by finger with the dummy on its hold node, each bottom-plate switch under the inner edge of its hold capacitor |
 | bh_follower | 39.4 | 41.2 | 1 623 | placed twice, mirrored, one beside each hold capacitor; MF in its own n-well on its source |
 | bh_bias | 91.0 | 39.2 | 3 561 | the 1:4 pair as one row with a dummy at each end, R1 between two dummy segments |
-| bh_clkgen | 46.0 | 18.9 | 870 | the two phases mirrored about the centre line, the phases leaving at 1 um pitch at the bottom |
+| bh_clkgen | 67.0 | 18.9 | 1 265 | the two phases mirrored about the centre line, ph1e's driver to the left, the five phases leaving at 1 um pitch at the bottom |
 
 signoff/core.toml holds one row on each drawn cell, every bench on extracted
 cells:
@@ -129,32 +131,33 @@ wide-metal spacing rules on each GDS, and `make layout-png` draws the pictures.
 layout/bursthold.py places the five blocks as instances of their own GDS (the
 four leaf cells and the sequencer's routed block) and draws the wires between
 them, the supply rails, a ptap1 ring around the sequencer and the pins. It also
-writes the macro's LEF abstract. The macro measures 266.08 um by 154.78 um
-(41 185 um2). The kit's KLayout DRC finds no error in it, netgen LVS matches it
+writes the macro's LEF abstract. The macro measures 266.08 um by 156.99 um
+(41 771 um2). The kit's KLayout DRC finds no error in it, netgen LVS matches it
 against spice/bursthold.spice over the leaf netlists and the routed sequencer,
 and signoff's lef check accepts its abstract (`signoff run signoff/macro.toml`).
 
 | block | place, lower left to upper right (um) |
 |---|---|
-| bh_core | (43.44, 1) to (222.64, 78.35) |
-| bh_follower on hp, mirrored | (1, 33.20) to (40.44, 74.35) |
-| bh_follower on hn | (225.64, 33.20) to (265.08, 74.35) |
-| bh_clkgen, above the core's phase entry | (110.03, 95.65) to (156.05, 114.55) |
-| bh_bias | (162.05, 95.65) to (253.02, 134.80) |
-| bh_seq, inside a ptap1 ring on vss | (5, 98.15) to (55.4, 147.29) |
+| bh_core | (43.44, 1) to (222.64, 79.55) |
+| bh_follower on hp, mirrored | (1, 34.40) to (40.44, 75.55) |
+| bh_follower on hn | (225.64, 34.40) to (265.08, 75.55) |
+| bh_clkgen, above the core's phase entry | (89.10, 96.85) to (156.05, 115.75) |
+| bh_bias | (162.05, 96.85) to (253.02, 136.00) |
+| bh_seq, inside a ptap1 ring on vss | (5, 99.35) to (55.4, 148.49) |
 
 | pin | edge | metal |
 |---|---|---|
 | in_p, in_n | bottom | Metal3 |
 | out_p | left | Metal3 |
 | out_n | right | Metal3 |
-| clk, en, ready | top | Metal3 |
+| clk, en, bottom_plate, ready | top | Metal3 |
 | vdd, vss | rails across the whole width, reachable from above | TopMetal2 |
 
 The halves of the core, the followers, the hold-node routes and the outputs are
 mirrored about the core's centre line, the phase lines drop straight from the
-clock generator to the core's phase entry (17.9 um each), and vbp splits on the
-centre line into two equal branches. The drawn routes of vbp (73.9 fF) and
+clock generator to the core's phase entry (17.9 um each, ph1e with them), and
+vbp splits on the centre line into two equal branches. mode runs 154.1 um from
+the sequencer to the clock generator, about 10 fF as its estimate. The drawn routes of vbp (73.9 fF) and
 bias_on (17.1 fF) are longer than the first estimates, so the fixtures of
 signoff/bursthold.toml carry those values; the other routes are shorter than
 their estimates (doc/notes/layout-macro-route-loads.md).
@@ -177,25 +180,30 @@ leaves vbp off one follower, and LVS refuses it.
 ### The sequencer
 
 The wake-up sequencer's RTL (hdl/bh_seq.sv) runs inside the model in a
-self-checking testbench in Icarus and Verilator, which checks bias_on, run and
-ready against the counts of every wake-up and power-down, and the held output
-after ready. A reset test in Icarus counts unknown outputs. Both give zero
+self-checking testbench in Icarus and Verilator, which checks bias_on, run,
+ready and mode against the counts of every wake-up and power-down, and the held
+output after ready. mode is a flop that loads bottom_plate on the step from OFF
+to REF, after the two-flop synchroniser, so the timing exception on en holds
+for it too, and en clears it. The bench checks that mode follows the pin at
+each wake-up and that a change or a one-clock pulse of the pin while en is
+high changes nothing. A reset test in Icarus counts unknown outputs. Both give zero
 (bench seq_sim). `make seq-slips`, outside CI, runs the bench on
 copies of the RTL and the model with one-line slips, and
 doc/notes/seq-bench.md lists what each gives. The stock OpenROAD flow takes the
 RTL through Yosys with read_slang to a routed block of 50.40 um by 49.14 um on
-sg13g2_stdcell (flow/seq_flow.sh), with single-drive cells, no stack taller than
+sg13g2_stdcell (flow/seq_flow.sh), its pins placed off the bottom edge
+(flow/orfs/pins.tcl), with single-drive cells, no stack taller than
 two, fill cells alone and no power ring: Metal1 rails with Metal4 and Metal5
 straps, which the macro's supply reaches from above. With the slow and fast
-corners and a 5% derate the worst setup slack is 4.42 ns and the worst hold
-slack 0.018 ns, and there is no DRC, antenna or unrouted violation (bench
+corners and a 5% derate the worst setup slack is 4.40 ns and the worst hold
+slack 0.015 ns, and there is no DRC, antenna or unrouted violation (bench
 seq_flow, doc/notes/seq-flow.md).
 
 The macro benches simulate that routed block: flow/seq_netlist.sh runs the
 flow and writes its final netlist, with the clock-tree buffers, the tie cell
-and the fill cells, as the kit's transistor cells (cells/bh_seq.spice, 60 cells
-and 98 fill cells, compared with the built one by signoff's rebuilt check). en
-drives the ten flops' resets without a buffer, because a buffer's 0.2 ns edge
+and the fill cells, as the kit's transistor cells (cells/bh_seq.spice, 68 cells
+and 96 fill cells, compared with the built one by signoff's rebuilt check). en
+drives the eleven flops' resets without a buffer, because a buffer's 0.2 ns edge
 kicks their reset stacks further past the rails than the pin's own edge
 (doc/notes/seq-routed-netlist.md). The same netlist is the sequencer in the
 macro's LVS schematic.

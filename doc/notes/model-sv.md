@@ -112,7 +112,8 @@ exits non-zero on a failed build or run, on any error printed by the
 simulator, or on a record with other than N lines.
 `hdl/run_model.sh --bottom-plate PARAMS_BOTTOM SIM PARAMS N K OUT` runs the
 bottom-plate mode with PARAMS_BOTTOM as its set (+bh_params_bottom and
-+bottom_plate). No set has been fitted for that mode yet.
++bottom_plate). The model bench fits that set with `--mode bottom`
+(`make model-bottom`, doc/notes/model-bench.md).
 
 In both simulators, the 4096-sample records at bin 1951 with
 tests/cases/seq_model_terms.txt and the 128-sample records at bin 61 with its

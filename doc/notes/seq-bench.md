@@ -3,8 +3,8 @@
 The sequencer is simulated around the real-number model (bh_model) in Icarus 13
 and Verilator 5.046. The model reads hdl/seq_params.txt, which holds its
 built-in values for an ideal track-and-hold, as the parameter set of both
-sampling modes. No set has been fitted for the bottom-plate mode yet, so the
-first mode's file stands in for it. The bench (hdl/bh_seq_tb.sv) drives en,
+sampling modes. The bench checks the sequencer, not the analog figures, so the
+ideal set stands in for the fitted bottom-plate set as well. The bench (hdl/bh_seq_tb.sv) drives en,
 bottom_plate, a 25 ns clock and a differential sine of 0.4 V amplitude at
 2.1875 MHz (bin 7 of 128), written every 100 ps. It counts the falling edges of
 clk after en rises and derives every expected output from the counts of the
