@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAF_CELLS := bh_core bh_follower bh_bias bh_clkgen
 PYTHON ?= python3
 
-.PHONY: all setup cells seq seq-update test dynamic signoff mismatch crossings plots datasheet clean
+.PHONY: all setup cells seq seq-update test dynamic signoff mismatch crossings macro-bottom plots datasheet clean
 
 all: setup cells seq layout macro
 
@@ -79,6 +79,11 @@ crossings: all
 		--bench follower_step=diff_settle_ns,vbp_kick_mv \
 		--bench clkgen_edges=nonoverlap_ps,nonoverlap_track_ps,ph1_fall_ps,ph1e_lead_ps,ph1e_return_ps \
 		--bench hold_step=step_fit_mv,droop_mv --bench wakeup=ready_ns,settle_ns --bench pdown=idd_ua; } > doc/crossings.md
+
+# outside CI: the macro extracted whole in the second mode, with ph1e's lowest level
+macro-bottom: all
+	signoff sim work/macro_bottom.toml function_bottom --corner typical,slow,fast -j 3 \
+		--out build/macro-bottom > build/macro-bottom.log
 
 # datasheet plots of the hold step and the wake-up, at the three corners
 plots: all

@@ -420,7 +420,8 @@ covers it.
        fall is taken from the clock through fewer like stages than ph1's,
        so the lead is a difference of like delays.
      - ph1e_lead at the three corners, clkgen_edges at the five crossings
-       (``make crossings``)
+       (work/blocks.toml, the clock generator's bench of ``make
+       crossings``)
    * - T5 CI time
      - a second-mode SFDR on the macro and the model's second-mode fit in CI
        would add about 80 CPU minutes.

@@ -42,33 +42,36 @@ with the run that made it.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.12 | 76.09 | 72.52 | met |
-| third harmonic, same record (dBc) | printed | -77.12 | -76.09 | -72.52 | |
-| second harmonic, same record (dBc) | printed | -117.1 | -112.9 | -115.3 | |
-| output noise at 85 C, estimate (uV rms) | at most 180 | 153.5 | 146.5 | 161.8 | met |
-| hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -87.84 | -88.62 | -86.91 | met |
+| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.21 | 76.13 | 72.52 | met |
+| third harmonic, same record (dBc) | printed | -77.21 | -76.13 | -72.52 | |
+| second harmonic, same record (dBc) | printed | -121.7 | -118.8 | -123.2 | |
+| output noise at 85 C, estimate (uV rms) | at most 180 | 156.7 | 149.4 | 165.3 | met |
+| hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -87.84 | -88.62 | -86.93 | met |
 | hold step from its line (mV) | at most 0.5 | 0.0006 | 0.105 | 0.039 | met |
-| droop over the hold (mV) | printed | 0.015 | 0.036 | 0.092 | |
+| droop over the hold (mV) | printed | 0.015 | 0.036 | 0.091 | |
 | wake-up to 1 mV (ns) | at most 1000 | 580 | 580 | 580 | met |
-| power-down current (uA) | at most 2, fast only | | | 1.00 | met |
-| power (mW) | at most 1.6, typical only | 0.570 | 0.353 | 0.955 | met |
-| largest device voltage (V) | at most 1.32 | 1.522 | 1.567 | 1.555 | not met, out of reach |
+| power-down current (uA) | at most 2, fast only | | | 1.18 | met |
+| power (mW) | at most 1.6, typical only | 0.575 | 0.358 | 0.962 | met |
+| largest device voltage (V) | at most 1.32 | 1.516 | 1.567 | 1.550 | not met, out of reach |
 | reference start (ns) | at most 400 | 177.5 | 248.1 | 132.9 | met |
-| function, 32-sample sine fit (mV) | at most 4 | 0.053 | 0.056 | 0.100 | met |
+| function, 32-sample sine fit (mV) | at most 4 | 0.051 | 0.055 | 0.100 | met |
 
 The function record is the proof that the whole circuit works: the macro with
 every analog block as extracted transistors and the sequencer as kit cells
 wakes from enable and tracks and holds a full-scale sine at each corner. The
 dynamic record runs the same circuit, because the SFDR row reads the macro at
-its pins. The third harmonic sets the SFDR at every corner. At slow and
-typical it comes from the follower's static transfer curve, and at fast the
-sampling instant moves with the input as well (doc/notes/sfdr-slow-corner.md).
+its pins. The third harmonic sets the SFDR at every corner. It comes mostly
+from the follower's static transfer curve, and at fast the top switch's charge
+left on the hold node adds to it; the sampling instant's move with the input
+costs at most 0.84 dB there (doc/notes/sfdr-slow-corner.md and
+doc/notes/sfdr-second-mode.md).
 
 The noise row is an estimate, because ngspice has no periodic noise analysis.
-It adds the sampled noise, from .noise at the hold nodes in track, to the
-follower's noise, from .noise at the outputs in hold, each integrated from
+It adds the sampled noise, from .noise across the hold capacitors in track, to
+the follower's noise, from .noise at the outputs in hold, each integrated from
 100 kHz to 20 GHz.
 
+The stress bench wakes the macro twice, the second time in the second mode.
 The largest device voltage comes from the sequencer's kit cells, whose stacked
 inner nodes float. Its three recorded attempts make it out of reach, so it is
 printed as unmet and may stand at a release. The project's own blocks reach,
@@ -76,16 +79,68 @@ at typical, slow and fast:
 
 | block | typical (V) | slow (V) | fast (V) | worst device | own row at 1.32 V |
 |---|---|---|---|---|---|
-| bh_core | 1.230 | 1.191 | 1.342 | Mreset, gate to drain | not met at fast |
+| bh_core | 1.230 | 1.190 | 1.342 | Mreset, gate to drain | not met at fast |
 | bh_follower | 1.101 | 0.995 | 1.277 | MB | met |
-| bh_bias | 1.218 | 1.166 | 1.344 | MS1, MS3 | not met at fast |
-| bh_clkgen | 1.288 | 1.253 | 1.392 | MNlatch1b, drain to source | not met at fast |
-| bh_seq (kit cells) | 1.522 | 1.567 | 1.555 | nand2b_1 while counting, a flop's reset stack at slow | |
+| bh_bias | 1.218 | 1.166 | 1.343 | MS1, MS3 | not met at fast |
+| bh_clkgen | 1.285 | 1.253 | 1.391 | MNlatch1b, drain to source | not met at fast |
+| bh_seq (kit cells) | 1.516 | 1.567 | 1.550 | nand2b_1 while counting, a flop's reset stack at slow | |
 
 What remains at fast is edge overshoot at the 1.32 V supply. Each remaining
 mechanism has three recorded attempts in doc/notes/ (stress-kit-cell-stacks,
 stress-edge-overshoot, clkgen-overshoot, stress-bias-enables), and each row that
 is not met is in `signoff/pending` with its figure.
+
+### The second mode
+
+With bottom_plate high at a wake-up, each hold capacitor's bottom plate is
+opened by its own NMOS switch to vss (40 um, 16 ohm, 7 to 9% of the tracking
+time constant) on ph1e, which falls ahead of ph1. The charge on the capacitor
+is frozen by a switch whose source is at vss, so the instant does not move
+with the input. ph1e rises again once the top switch is open, and the hold
+node then steps by nearly the whole excursion of the floating bottom plate,
+in common mode. The pin may change only while en is low: the sequencer
+registers it on its step from OFF to REF and keeps it until en falls, so a
+change or a glitch while running does nothing until the next wake-up. In the
+first mode ph1e stays high, and every row above is met with the bottom-plate
+switches in place.
+
+The project's own rows for the second mode are in signoff/bursthold.toml. The
+SFDR runs on the analog chain with the mode from a source and the clock
+through bh_clkgen (dynamic_bottom), because a macro record costs about 15
+minutes of one core a corner; the whole macro in the second mode is shown by a
+function record from enable with bottom_plate high. `make macro-bottom`,
+outside CI, runs the same record on the macro extracted whole. Figures from
+the same `signoff run` as above, with the first mode's beside them:
+
+| row | limit | typical | slow | fast | first mode (typical / slow / fast) | status |
+|---|---|---|---|---|---|---|
+| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.41 | 76.45 | 73.28 | 77.21 / 76.13 / 72.52 (macro) | met |
+| hold step from its line (mV) | at most 0.5 | 0.0019 | 0.107 | 0.035 | 0.0006 / 0.105 / 0.039 | met |
+| differential output's change over the last 4 ns of the hold (uV) | at most 100 | 2.9 | 33.8 | 30.9 | 0.3 / 29.8 / 33.8 | met |
+| each output's own change there, p / n (uV) | printed | 54 / 51 | 584 / 550 | 64 / 64 | 21 / 514 / 42 (p) | |
+| common-mode rise of the held outputs over track (mV) | printed | 3.76 | 5.87 | 4.02 | -2.53 / 0.24 / -3.30 | |
+| least source-drain voltage of the follower's current source (mV) | printed | 379.0 | 260.3 | 557.4 | 383.3 / 264.8 / 561.7 | |
+| output noise at 85 C with the second sample, estimate (uV rms) | at most 180 | 157.1 | 149.8 | 165.9 | 156.7 / 149.4 / 165.3 | met |
+| ph1e falling ahead of ph1 (ps) | 100 to 250 | 177.3 | 247.0 | 125.0 | | met |
+| ph1e rising after ph1 falls (ps) | 300 to 2000 | 555.3 | 757.8 | 394.6 | | met |
+| function, 32-sample sine fit, macro with extracted cells (mV) | at most 4 | 0.051 | 0.056 | 0.093 | 0.051 / 0.055 / 0.100 | met |
+| function, macro extracted whole, `make macro-bottom` (mV) | at most 4 | 0.052 | 0.056 | 0.094 | 0.052 / 0.058 / 0.100 | met |
+
+The second mode's SFDR is above the first mode's at every corner, by 0.2 to
+0.8 dB, because the third harmonic comes mostly from the follower's static
+curve, which both modes share (doc/notes/sfdr-second-mode.md). The common-mode
+step of ph1e's return raises the held outputs by about 6 mV over the first
+mode, which comes out of the current source's headroom: 260.3 mV is left at
+slow, against 264.8 mV in the first mode. Each output is still moving by about
+0.5 mV at slow at the end of the hold, in both modes, while their difference is
+within 34 uV. The ph1e lead stays between 114.8 ps (ff, 1.32 V, -40 C) and
+245.1 ps (ss with best-case passives) over the five crossings of the
+specification's ranges (`signoff sim work/blocks.toml clkgen_edges --corner
+ss_high_cold,ff_low_hot,ff_high_cold,ss_bcs_passives,ff_wcs_passives`, the
+clock generator's bench of `make crossings`; doc/crossings.md was made before
+the second mode), and within 3 ps of its 250 ps bound at slow. The planted fault tests/faults/ph1e_lead_inverted.patch feeds
+ph1e's early inverter from ph1, so ph1e falls after ph1, and the lead row
+catches it.
 
 ### The drawn cells
 
@@ -107,11 +162,11 @@ cells:
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| core_sfdr, the core alone loaded by the followers (dBc) | at least 60 | 77.04 | 75.99 | 72.16 | met |
+| core_sfdr, the core alone loaded by the followers (dBc) | at least 60 | 76.93 | 75.98 | 72.19 | met |
 | follower_settle, 0.8 V step to 0.1 mV (ns) | at most 12 | 5.32 | 7.68 | 3.68 | met |
 | reference_start (ns) | at most 400 | 177.5 | 248.1 | 132.9 | met |
-| clkgen_nonoverlap, hold entry (ps) | 150 to 600 | 278.9 | 383.0 | 198.0 | met |
-| clkgen_nonoverlap_track, track entry (ps) | 150 to 600 | 297.3 | 409.0 | 210.6 | met |
+| clkgen_nonoverlap, hold entry (ps) | 150 to 600 | 279.5 | 383.9 | 198.5 | met |
+| clkgen_nonoverlap_track, track entry (ps) | 150 to 600 | 301.5 | 414.7 | 213.5 | met |
 
 Each hold node sees its two inputs within 0.091 fF of each other (delta_cds_ff
 of core_dynamic, twin 0.082 fF). The boost n-wells on the core's top plates
@@ -163,12 +218,16 @@ signoff/bursthold.toml carry those values; the other routes are shorter than
 their estimates (doc/notes/layout-macro-route-loads.md).
 
 signoff/macro.toml simulates the macro extracted whole, wires between the
-blocks included, with only the n-well junctions added. Its row is the function
-record from enable, and the same run prints the wake-up:
+blocks included, with only the n-well junctions added. Its row is the
+function record from enable, and the same run prints the wake-up. `make
+macro-bottom` runs the record in the second mode on the same netlist, outside
+CI, and prints ph1e's lowest level over it, which must reach vss (at most
+0.1 V, -14 mV at fast):
 
 | figure | limit | typical | slow | fast | drawn cells, wires estimated |
 |---|---|---|---|---|---|
-| function, 32-sample sine fit (mV) | at most 4 | 0.052 | 0.054 | 0.101 | 0.053 / 0.056 / 0.100 |
+| function, 32-sample sine fit (mV) | at most 4 | 0.052 | 0.058 | 0.100 | 0.051 / 0.055 / 0.100 |
+| function in the second mode, `make macro-bottom` (mV) | at most 4 | 0.052 | 0.056 | 0.094 | 0.051 / 0.056 / 0.093 |
 | ready (ns) | printed | 613.0 | 613.2 | 612.9 | 613 at every corner (wakeup) |
 | output on its sine within 1 mV (ns) | printed | 579.9 | 579.9 | 579.9 | 579.9 for a 0.3 V DC input (wakeup) |
 
@@ -224,9 +283,9 @@ has the fitted parameters):
 
 | figure | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| model against transistors, 128 samples (dB) | at most 3 | 0.80 | 0.89 | 0.57 | met |
-| model SFDR, 4096 samples, bin 1951, noise on (dBc) | at least 60 | 78.39 | 77.84 | 73.37 | met |
-| model SNDR, same record (dB) | printed | 65.55 | 66.97 | 63.96 | |
+| model against transistors, 128 samples (dB) | at most 3 | 0.58 | 1.27 | 0.46 | met |
+| model SFDR, 4096 samples, bin 1951, noise on (dBc) | at least 60 | 78.38 | 77.79 | 73.35 | met |
+| model SNDR, same record (dB) | printed | 65.39 | 66.83 | 63.80 | |
 
 Icarus and Verilator give the same 128 samples. The spectra at each corner,
 model and transistors, are in doc/spectrum_typical.png, doc/spectrum_slow.png
@@ -238,21 +297,22 @@ and doc/spectrum_fast.png.
 samples at typical and slow on the drawn cells (doc/mismatch.md). The worst
 SFDR is 75.72 dBc at slow and the worst second harmonic -87.8 dBc, and the hold
 step stays within 0.189 mV of its line. The mismatch and crossings tables, the
-datasheet's plots and the model's spectra were run on the drawn cells before
-the macro was drawn, with the sequencer as Yosys mapped it and the first
-estimates of vbp (8 fF) and bias_on (10 fF); the tables above come from the
-sign-off after it.
+datasheet's plots and the first mode's model spectra were run on the drawn
+cells before the macro was drawn and before the second mode, with the
+sequencer as Yosys mapped it and the first estimates of vbp (8 fF) and bias_on
+(10 fF); the tables above come from the sign-off after both.
 
 `make crossings` runs each block's shortest bench at ss with 1.32 V and -40 C,
 ff with 1.14 V and 85 C, ff with 1.32 V and -40 C, and with the passives against
 the transistors (doc/crossings.md), on the drawn cells. Every row that those
 benches read is met there. The non-overlap stays between 184 ps (ff, 1.32 V,
 -40 C) and 403 ps (ss with best-case passives), and the fall of ph1 within
-80.1 ps.
+80.1 ps. doc/crossings.md was made before the second mode; the clock
+generator's bench has since been run alone at the five crossings with ph1e
+(The second mode, above).
 
-Rows that are not met are listed in `signoff/pending`, which CI prints, with
-the parts of the macro that come later: the macro's own layout, its sign-off
-configuration, the routed sequencer in the benches and the bottom-plate mode.
+Rows that are not met are listed in `signoff/pending`, which CI prints: the
+four device-voltage rows, each with its figure and three recorded attempts.
 
 ## Running
 

@@ -62,6 +62,24 @@ first mode.
 | sampling instant | fall of the bootstrapped switch's gate, which moves with the input | fall of ph1e at the bottom-plate switch |
 | held common mode | | a few mV higher, from the bottom-plate switch's charge |
 
+Both modes at each corner, from `signoff run signoff/bursthold.toml` (the first
+mode's SFDR on the macro, the second mode's on the analog chain):
+
+| figure | first mode (typical / slow / fast) | second mode (typical / slow / fast) |
+|---|---|---|
+| SFDR, 128 samples, bin 61 (dBc), at least 60 | 77.21 / 76.13 / 72.52 | 77.41 / 76.45 / 73.28 |
+| hold step from its line (mV), at most 0.5 | 0.0006 / 0.105 / 0.039 | 0.0019 / 0.107 / 0.035 |
+| output noise at 85 C, estimate (uV rms), at most 180 | 156.7 / 149.4 / 165.3 | 157.1 / 149.8 / 165.9 |
+| function, 32-sample sine fit (mV), at most 4 | 0.051 / 0.055 / 0.100 | 0.051 / 0.056 / 0.093 |
+| differential output's change over the last 4 ns of the hold (uV), second mode at most 100 | 0.3 / 29.8 / 33.8 | 2.9 / 33.8 / 30.9 |
+| common-mode rise of the held outputs over track (mV) | -2.5 / 0.2 / -3.3 | 3.8 / 5.9 / 4.0 |
+| ph1e falling ahead of ph1 (ps), 100 to 250 | | 177.3 / 247.0 / 125.0 |
+| ph1e rising after ph1 falls (ps), 300 to 2000 | | 555.3 / 757.8 / 394.6 |
+
+The third harmonic sets the SFDR in both modes. It comes mostly from the
+follower's static transfer curve, which both modes share, so the second mode
+gains 0.2 to 0.8 dB.
+
 ## Wake-up
 
 en is synchronised to clk by two flops, and the sequencer then counts falling
@@ -155,9 +173,15 @@ the transistors' 128-sample record at bin 61 (19.06 MHz) from the model bench,
 at each corner (`make model-spectra`, which runs `make model-bench`). The third
 harmonic sets the SFDR of the transistor record at every corner.
 
-![spectrum, typical](spectrum_typical.png)
-![spectrum, slow](spectrum_slow.png)
-![spectrum, fast](spectrum_fast.png)
+| corner | first mode | second mode |
+|---|---|---|
+| typical | ![first mode, typical](spectrum_typical.png) | ![second mode, typical](spectrum_bottom_typical.png) |
+| slow | ![first mode, slow](spectrum_slow.png) | ![second mode, slow](spectrum_bottom_slow.png) |
+| fast | ![first mode, fast](spectrum_fast.png) | ![second mode, fast](spectrum_bottom_fast.png) |
+
+The second mode's spectra come from the same bench run with `--mode bottom`
+(`make model-bottom-spectra`, which runs `make model-bottom`). The first mode's
+were made before the macro was drawn and before the second mode.
 
 ### Hold step
 
@@ -179,31 +203,35 @@ input. Seeded Gaussian kT/C noise and follower noise are added to each sample.
 ready and the output follow the sequencer's counts and the reference's start
 time. The model bench fits every parameter at each corner from block benches on
 the chain, and its rows compare the model with the transistors
-(doc/notes/model-bench.md).
+(doc/notes/model-bench.md). The model takes bottom_plate and holds a parameter
+set for each mode (+bh_params and +bh_params_bottom), and uses the set of the
+mode that its sequencer registers at wake-up. The second mode's set is fitted
+by the same block benches run in that mode (`make model-bottom`, outside CI).
 
 ## Sequencer
 
 The sequencer (hdl/bh_seq.sv) is synthesised to sg13g2_stdcell and routed by
 the stock OpenROAD flow on a 50.40 um by 49.14 um block with the slow and fast
-Liberty corners, a 5% derate and fill cells only; the rows flow_setup,
+Liberty corners, a 5% derate and fill cells only. It registers bottom_plate as
+mode on its step from OFF to REF; the rows flow_setup,
 flow_hold and flow_violations (from routed gates) judge it. The macro's
 transistor benches and the macro's LVS schematic use that routed netlist
 (cells/bh_seq.spice).
 
 ## Area
 
-The macro measures 266.08 um by 154.78 um (41 185 um2), DRC-clean with the
+The macro measures 266.08 um by 156.99 um (41 771 um2), DRC-clean with the
 kit's deck, LVS-matched with netgen and with a LEF abstract that signoff's lef
 check accepts (`signoff run signoff/macro.toml`). Its leaf cells are each
 DRC-clean and LVS-matched as well (`signoff run signoff/core.toml`).
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
-| bursthold | 266.08 | 154.78 | 41 185 |
-| bh_core | 179.2 | 77.3 | 13 860 |
+| bursthold | 266.08 | 156.99 | 41 771 |
+| bh_core | 179.2 | 78.5 | 14 075 |
 | bh_follower (placed twice) | 39.4 | 41.2 | 1 623 |
 | bh_bias | 91.0 | 39.2 | 3 561 |
-| bh_clkgen | 46.0 | 18.9 | 870 |
+| bh_clkgen | 67.0 | 18.9 | 1 265 |
 | bh_seq (routed block) | 50.4 | 49.1 | 2 477 |
 
 | pin | edge | metal |
@@ -211,7 +239,7 @@ DRC-clean and LVS-matched as well (`signoff run signoff/core.toml`).
 | in_p, in_n | bottom | Metal3 |
 | out_p | left | Metal3 |
 | out_n | right | Metal3 |
-| clk, en, ready | top | Metal3 |
+| clk, en, bottom_plate, ready | top | Metal3 |
 | vdd, vss | rails across the whole width, reachable from above | TopMetal2 |
 
 ![bursthold layout](bursthold_layout.png)
@@ -231,19 +259,20 @@ figures on the drawn cells with estimated wires, from signoff/bursthold.toml
 
 | figure | typical | slow | fast | drawn cells, wires estimated (typical / slow / fast) |
 |---|---|---|---|---|
-| function, 32-sample sine fit (mV), at most 4 | 0.052 | 0.054 | 0.101 | 0.053 / 0.056 / 0.100 |
+| function, 32-sample sine fit (mV), at most 4 | 0.052 | 0.058 | 0.100 | 0.051 / 0.055 / 0.100 |
+| function in the second mode (mV), at most 4, `make macro-bottom` | 0.052 | 0.056 | 0.094 | 0.051 / 0.056 / 0.093 |
 | ready (ns) | 613.0 | 613.2 | 612.9 | 613 / 613 / 613 |
 | output within 1 mV of its final course (ns) | 579.9 | 579.9 | 579.9 | 579.9 / 579.9 / 579.9 |
 
 ## What is not met
 
 The device-voltage row (at most 1.32 V across any two terminals of a device) is
-not met: 1.522 V at typical, 1.567 V at slow and 1.555 V at fast. Its worst
+not met: 1.516 V at typical, 1.567 V at slow and 1.550 V at fast. Its worst
 comes from the sequencer's kit cells, whose stacked inner nodes float and are
 kicked by charge division. Its three recorded attempts make it out of reach, so
 it is printed as unmet and may stand at a release. At the fast corner, edges
 at the 1.32 V supply overshoot their rail by Miller coupling in the core
-(1.342 V), the reference (1.344 V) and the clock generator (1.392 V), which miss
+(1.342 V), the reference (1.343 V) and the clock generator (1.391 V), which miss
 the project's own 1.32 V rows for those blocks; the follower meets its row.
 Each mechanism has three recorded attempts in the design notes, and the rows
 are listed in signoff/pending with their figures.
