@@ -291,6 +291,24 @@ Icarus and Verilator give the same 128 samples. The spectra at each corner,
 model and transistors, are in doc/spectrum_typical.png, doc/spectrum_slow.png
 and doc/spectrum_fast.png.
 
+The model takes bottom_plate and holds a parameter set for each mode, and uses
+the set of the mode that its sequencer registers at wake-up. `make
+model-bottom`, outside CI, fits the second set with the same block benches run
+in the second mode, whose noise deck adds the second sample on the hold node,
+and compares it with the second mode's own 128-sample record; `make
+model-bottom-spectra` draws doc/spectrum_bottom_typical.png, _slow and _fast:
+
+| figure, second mode | typical | slow | fast |
+|---|---|---|---|
+| model against transistors, 128 samples (dB) | 0.30 | 0.84 | 0.07 |
+| model SFDR, 4096 samples, bin 1951, noise on (dBc) | 78.18 | 77.69 | 73.56 |
+| model SNDR, same record (dB) | 65.36 | 66.79 | 63.79 |
+
+| corner | first mode | second mode |
+|---|---|---|
+| typical | ![first mode, typical](doc/spectrum_typical.png) | ![second mode, typical](doc/spectrum_bottom_typical.png) |
+| fast | ![first mode, fast](doc/spectrum_fast.png) | ![second mode, fast](doc/spectrum_bottom_fast.png) |
+
 ### Mismatch and crossings
 
 `make mismatch` runs the dynamic record and the hold step with six mismatch
@@ -336,9 +354,12 @@ make test
 Both commands install the Python packages that the project imports
 (requirements.txt) and make xschem's folder under HOME. `make signoff` runs the
 whole sign-off of the macro and of the drawn cells, `make datasheet` writes the
-datasheet's results table from those two runs, and `.ci/run` does what CI does:
+datasheet's results table from those runs, and `.ci/run` does what CI does:
 it builds everything, runs the tests and the layout rules, and runs every
-configuration in signoff/ together.
+configuration in signoff/ together. Outside CI, `make macro-bottom` runs the
+macro extracted whole in the second mode, `make model-bottom` fits the model's
+second parameter set, and `make crossings`, `make mismatch` and `make plots`
+make the tables and plots of doc/.
 
 ## Requirements
 

@@ -201,46 +201,44 @@ first-mode run at the end of this section).
 
 ### Results
 
-From `make model-bottom` and `make model-bottom-spectra`, with one exception:
-the clock generator is a schematic stand-in that has mode and ph1e, because the
-drawn clock generator does not have them yet. The run used a copy of
-work/model_bottom.toml that names that schematic for bh_clkgen, with the same
-`signoff sim` command and run folder as `make model-bottom`, and the spectra
-were drawn from it by the commands of `make model-bottom-spectra`. The other
-analog cells are extracted, with parallel fingers merged. The figures are
-pending the drawn clock generator, and `make model-bottom` will be run again
-once it is in place.
+From `make model-bottom` and `make model-bottom-spectra` (run folder
+build/model-bottom), with every analog cell extracted, the drawn clock
+generator with ph1e included, and parallel fingers merged.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| transistor SFDR, 128 samples (dBc) | 77.28 | 76.39 | 73.09 |
-| model SFDR, 128 samples, noise off (dBc) | 77.70 | 77.30 | 73.06 |
-| sfdr_delta_db (dB) | 0.42 | 0.90 | 0.03 |
-| sfdr4096_dbc, noise on (dBc) | 78.19 | 77.72 | 73.40 |
-| sndr4096_db (dB) | 65.35 | 66.79 | 63.77 |
-| tau (ps) | 364.9 | 425.5 | 318.5 |
-| a0 (ps) | 214.6 | 260.1 | 174.1 |
-| a1 (ps/V) | 0.071 | 0.071 | 0.020 |
-| a2 (ps/V2) | -2.30 | -4.34 | -3.63 |
-| a3 (ps/V3) | -0.64 | -0.34 | -0.09 |
+| transistor SFDR, 128 samples (dBc) | 77.41 | 76.45 | 73.28 |
+| model SFDR, 128 samples, noise off (dBc) | 77.71 | 77.28 | 73.22 |
+| sfdr_delta_db (dB) | 0.30 | 0.84 | 0.07 |
+| sfdr4096_dbc, noise on (dBc) | 78.18 | 77.69 | 73.56 |
+| sndr4096_db (dB) | 65.36 | 66.79 | 63.79 |
+| tau (ps) | 364.6 | 426.5 | 318.2 |
+| a0 (ps) | 212.6 | 258.9 | 171.3 |
+| a1 (ps/V) | 0.013 | -0.020 | -0.012 |
+| a2 (ps/V2) | -1.86 | -3.70 | -3.22 |
+| a3 (ps/V3) | 0.044 | 0.362 | 0.216 |
 | sigma_sampled (uV) | 67.0 | 58.0 | 76.5 |
 | sigma_follower (uV) | 126.3 | 104.6 | 147.3 |
 | t_ref (ns) | 177.5 | 248.1 | 132.9 |
-| residual of the sampling-instant fit (uV rms) | 2.1 | 5.1 | 0.8 |
-| gain error beside a(v) (ppm) | 326 | 23 | 228 |
+| residual of the sampling-instant fit (uV rms) | 2.9 | 6.4 | 1.1 |
+| gain error beside a(v) (ppm) | 338 | 128 | 226 |
+
+The second sample's terms of that run are those of the table under Second
+sample.
 
 Icarus and Verilator gave the same 128 samples at every corner
 (simulators_delta_uv = 0). The spectra are in doc/spectrum_bottom_typical.png,
 doc/spectrum_bottom_slow.png and doc/spectrum_bottom_fast.png.
 
-A corner took 5.3 to 5.6 minutes of wall time, with the three corners running
-together beside other work on the machine. model_record took 118 to 131 s,
-model_staircase and model_sine 66 to 70 s each, model_step 36 s, the noise and
-startup decks 4 to 5 s, and the model in both simulators 25 to 27 s.
+An earlier run of the same target, with a schematic stand-in for the clock
+generator before it was drawn, took 5.3 to 5.6 minutes of wall time a corner,
+with the three corners running together beside other work on the machine.
+model_record took 118 to 131 s, model_staircase and model_sine 66 to 70 s each,
+model_step 36 s, the noise and startup decks 4 to 5 s, and the model in both
+simulators 25 to 27 s.
 
-On the same stand-in, `signoff sim` of bench model at typical (first mode) gave
-sfdr_delta_db = 0.66 dB, with 77.22 dBc on the transistors and 77.88 dBc from
-the model, against 0.81 dB in the first mode's results above, which were made
-before the core had its bottom-plate switches. The fit of the bench as changed
-for the second mode, run on the deck outputs of that first-mode run, writes
-its parameter file byte for byte as the run did.
+In the first mode, `signoff run signoff/bursthold.toml` with the bottom-plate
+switches in the core and the drawn clock generator gives sfdr_delta_db of
+0.58, 1.27 and 0.46 dB at typical, slow and fast. The fit of the bench as
+changed for the second mode, run on the deck outputs of a first-mode run,
+writes its parameter file byte for byte as the bench did before the change.
