@@ -272,7 +272,7 @@ T {each stack node is pulled to vdd while its lower nmos is off, so it never flo
 T {early phase for the second mode} 0 860 0 0 0.3 0.3 {}
 T {ph1e = clk or not armed, armed = mode and ph2_b: with mode low it stays at vdd, with mode high it falls with clk and rises one inverter after ph2_b, 370 to 765 ps after ph1} 0 900 0 0 0.2 0.2 {}
 T {two stages from clk where ph1 has six, so the lead is the delay of the clock gate, clkg, latch and pre stages less the slower nand driver, and it tracks the corner} 0 920 0 0 0.2 0.2 {}
-T {the 2.5 um early pmos sets the lead on the drawn cell: 110 ps at ff, 1.32 V, -40 C and 238 ps at slow; the schematic reads 10 to 35 ps less, because the pre-layout overlap estimate of the 32 um stack exceeds the drawn one} 0 940 0 0 0.2 0.2 {}
+T {the 2.5 um early pmos sets the lead on the drawn cell: 115 ps at ff, 1.32 V, -40 C and 247 ps at slow with the core as its load; the schematic reads 10 to 35 ps less, because the pre-layout overlap estimate of the 32 um stack exceeds the drawn one} 0 940 0 0 0.2 0.2 {}
 T {32 um stack and 24 um pmos: ph1e falls in 59 ps into 220 fF at typical on the drawn cell; the pmos on early only holds ph1e in track} 1440 1160 0 0 0.2 0.2 {}
 T {drive_mid is pulled to vss while armed is low, so it stays still in the first mode and in the hold; a pull-up on early would swing it every cycle and kick armed below vss through the 32 um gate} 1440 1180 0 0 0.2 0.2 {}
 T {the 2 um pull-down holds the kick from the fall of early to 60 mV below vss, and the 2 um nmos of early holds early when drive_mid is discharged in mid-track, as when run falls in the second mode} 1440 1200 0 0 0.2 0.2 {}

@@ -28,8 +28,27 @@ With a factor of 2.15 the lead must lie between 100 and 116 ps at ff, 1.32 V,
 | ss, bcs passives | 237.5 ps | 762.5 ps | 71.6 ps |
 | ff, wcs passives | 120.4 ps | 399.9 ps | 48.7 ps |
 
-The figures are the drawn cell's, with the stand-in load on ph1e (two 40 um
-gates and 40 fF).
+The figures are the drawn cell's, with a stand-in load on ph1e (two 40 um
+gates and 40 fF) before the core was redrawn. With the redrawn core as the load
+and ph1e's line at the other phase lines' 12 fF, the lead grows by 6 to 9 ps,
+because the core's switches load ph1e less than the stand-in:
+
+| corner | lead | return after ph1 |
+|---|---|---|
+| typical | 177.3 ps | 555.3 ps |
+| slow | 247.0 ps | 757.8 ps |
+| fast | 125.0 ps | 394.6 ps |
+| ss, 1.32 V, -40 C | 174.1 ps | 531.5 ps |
+| ff, 1.14 V, 85 C | 157.7 ps | 501.2 ps |
+| ff, 1.32 V, -40 C | 114.8 ps | 366.7 ps |
+| ss, bcs passives | 245.1 ps | 756.7 ps |
+| ff, wcs passives | 125.7 ps | 395.4 ps |
+
+The corners are from `signoff run signoff/bursthold.toml` (bench clkgen_edges),
+the crossings from `signoff sim work/blocks.toml clkgen_edges --corner
+ss_high_cold,ff_low_hot,ff_high_cold,ss_bcs_passives,ff_wcs_passives`. The slow
+corner keeps 3 ps from the 250 ps bound, and with every phase line at its
+drawn 2 fF in place of 12 fF the slow lead is 246.7 ps.
 
 ## What failed
 
