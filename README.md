@@ -384,38 +384,46 @@ that failed is on the pending list.
 
 The benches run one ngspice thread each, and .ci/run starts every
 configuration at once on the eight cores. Minutes are the wall time of each
-run in the last .ci/run on a clean clone (1630 s in all), taken from the times
-at which each run's files were written. The three configurations and one more
-macro transient shared the eight cores, so a run's wall time is somewhat above
-its CPU time.
+run in a .ci/run on a clean clone of the design as it stands (2454 s in all),
+taken from the times at which each run's files were written. The three
+configurations shared the eight cores, and for the first 15 minutes so did
+three runs of `make macro-bottom`, so a run's wall time is above its CPU time.
 
 | configuration | bench | circuit | simulated | runs | minutes a run | minutes in all |
 |---|---|---|---|---|---|---|
-| bursthold | dynamic | macro | 3.96 us | 3 | 14.3 to 15.5 | 44.8 |
-| bursthold | function | macro | 1.56 us | 3 | 3.8 to 4.4 | 12.6 |
-| bursthold | wakeup | macro | 1.51 us | 3 | 4.1 to 5.2 | 14.2 |
-| bursthold | stress | macro | 2.5 us | 3 | 6.8 to 7.3 | 21.2 |
+| bursthold | dynamic | macro | 3.96 us | 3 | 17.9 to 19.8 | 57.1 |
+| bursthold | function | macro | 1.56 us | 3 | 5.3 to 6.2 | 17.0 |
+| bursthold | function_bottom | macro, second mode | 1.56 us | 3 | 5.0 to 5.8 | 16.4 |
+| bursthold | wakeup | macro | 1.51 us | 3 | 5.0 to 5.9 | 16.6 |
+| bursthold | stress | macro, both modes | 2.5 us | 3 | 8.7 to 9.4 | 27.1 |
 | bursthold | pdown | macro | 0.5 us | 1 | 0.5 | 0.5 |
-| bursthold | feedthrough | chain | 1.295 us | 18 | 1.0 to 1.9 | 27.4 |
-| bursthold | hold_step | chain | 1.85 us | 3 | 2.3 to 2.6 | 7.2 |
-| bursthold | noise | chain | operating points and .noise | 3 | 0.1 | 0.3 |
-| bursthold | startup | bh_bias into bh_follower | 1 us | 3 | seconds | 0.2 |
-| bursthold | model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 3 | 3.2 to 3.5 | 10.1 |
-| bursthold | seq_sim | RTL in Icarus and Verilator | | 1 | 0.2 | 0.2 |
-| bursthold | seq_flow | the sequencer through OpenROAD | | 1 | 1.1 | 1.1 |
-| bursthold | faults | feedthrough (18 runs) and model (3) again on faulted copies, seq_sim | | | | about 40 |
-| core | core_dynamic | extracted core, followers and bias | 3.4 us | 3 | 3.9 to 4.1 | 12.0 |
-| core | follower_step, startup, clkgen_edges | drawn cells | up to 1 us | 9 | under 0.5 | 2.6 |
+| bursthold | feedthrough | chain | 1.295 us | 18 | 1.5 to 2.9 | 39.3 |
+| bursthold | hold_step | chain | 1.85 us | 3 | 3.1 to 3.5 | 10.2 |
+| bursthold | hold_step_bottom | chain, second mode | 1.85 us | 3 | 2.3 | 7.0 |
+| bursthold | dynamic_bottom | chain, second mode | 3.68 us | 3 | 1.9 to 2.2 | 6.4 |
+| bursthold | noise, noise_bottom | chain | operating points and .noise | 6 | 0.2 at most | 0.9 |
+| bursthold | clkgen_edges | drawn clock generator and core | 0.26 us | 3 | 0.6 to 0.7 | 2.1 |
+| bursthold | startup | bh_bias into bh_follower | 1 us | 3 | seconds | 0.1 |
+| bursthold | model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 3 | 5.6 to 6.0 | 17.5 |
+| bursthold | seq_sim | RTL in Icarus and Verilator | | 1 | 0.4 | 0.4 |
+| bursthold | seq_flow | the sequencer through OpenROAD | | 1 | 1.4 | 1.4 |
+| bursthold | faults | feedthrough (18 runs), model (3), clkgen_edges (3) and seq_sim again on faulted copies | | | | 11.0 of wall time |
+| core | core_dynamic | extracted core, followers and bias | 3.4 us | 3 | 5.7 to 6.1 | 17.7 |
+| core | follower_step, startup, clkgen_edges | drawn cells | up to 1 us | 9 | under 2 | 7.1 |
 | core | drc, lvs, pex, the layout fault | four cells | | | | under 1 |
-| macro | function | the macro extracted whole | 1.56 us | 3 | 8.1 to 8.9 | 25.8 |
+| macro | function | the macro extracted whole | 1.56 us | 3 | 10.1 to 10.8 | 31.6 |
 | macro | drc, lvs, pex, lef, the assembly fault | the macro | | | | under 1 |
 
-The runs add up to about 220 minutes of one core. bursthold's spec stage took
-18.9 minutes and its faults 6.9 more; the dynamic runs are the longest. The
-macro decks save only the vectors that they read, and bound their time step no
-tighter than their figures need (doc/notes/bench-run-time.md and
+The runs add up to about 276 minutes of wall time on shared cores. bursthold's
+spec stage took 28.2 minutes and its faults 11.0 more; the dynamic runs are
+the longest. The second mode's SFDR runs on the analog chain, which leaves out
+the sequencer's kit cells, so it costs about a tenth of the macro's dynamic
+record; the macro extracted whole in the second mode is `make macro-bottom`,
+outside CI, at about 10 minutes of one core a corner. The macro decks save
+only the vectors that they read, and bound their time step no tighter than
+their figures need (doc/notes/bench-run-time.md and
 doc/notes/stress-run-time.md). Most of a macro bench's time goes into the
-sequencer's kit cells (about 530 of the macro's 630 PSP instances), which is
+sequencer's kit cells (about 590 of the macro's 700 PSP instances), which is
 why the chain benches leave them out. The drawn cells cost little, because
 their extracted netlists merge parallel fingers
 (doc/notes/extraction-parallel-fingers.md); Magic's netlists, with every finger
