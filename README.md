@@ -2,14 +2,14 @@
 
 bursthold is a differential track-and-hold hard macro on IHP SG13G2 for the
 baseband ADC of a burst-mode receiver. It samples at 40 MS/s, takes 0.8 Vpp
-differential around a 0.2 V common mode and drives the next stage's 1 pF
-sampling load on each output. Each sampling switch is an sg13_lv NMOS whose
-gate is bootstrapped from a precharged cap_cmim, with a cascoded gate pull-down,
-the recharge PMOS's n-well on the boosted node and cross-coupled dummy switches.
-Between packets the macro sits in power-down and comes back through a counted
-wake-up. The pin bottom_plate chooses, at each wake-up, whether the samples are
-taken on the hold capacitors' top plates (the first mode, the default) or on
-their bottom plates (the second mode, The second mode below).
+differential around a 0.2 V common mode and drives 1 pF on each output. Each
+sampling switch is an sg13_lv NMOS whose gate is bootstrapped from a precharged
+cap_cmim, with a cascoded gate pull-down, the recharge PMOS's n-well on the
+boosted node and cross-coupled dummy switches. Between packets the macro sits
+in power-down and comes back through a counted wake-up. The pin bottom_plate
+chooses, at each wake-up, whether the samples are taken on the hold capacitors'
+top plates (the first mode, the default) or on their bottom plates (the second
+mode, The second mode below).
 
 ```
    en, clk,     ┌─────────┐────────────────────────────────────► ready

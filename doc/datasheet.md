@@ -2,13 +2,12 @@
 
 bursthold is a differential track-and-hold hard macro on IHP SG13G2 for the
 baseband ADC of a burst-mode receiver. It samples at 40 MS/s, takes 0.8 Vpp
-differential around a 0.2 V common mode, and drives the next stage's 1 pF
-sampling load on each output. Each sampling switch is an sg13_lv NMOS whose
-gate is bootstrapped from a precharged cap_cmim, so its gate-source voltage
-stays near the supply over the input range. Cross-coupled dummy switches
-cancel the hold-mode feedthrough, and PMOS source followers buffer the 2 pF
-hold capacitors. Between packets the macro sits in power-down and returns
-through a counted wake-up of 24 clocks.
+differential around a 0.2 V common mode, and drives 1 pF on each output. Each
+sampling switch is an sg13_lv NMOS whose gate is bootstrapped from a precharged
+cap_cmim, so its gate-source voltage stays near the supply over the input
+range. Cross-coupled dummy switches cancel the hold-mode feedthrough, and PMOS
+source followers buffer the 2 pF hold capacitors. Between packets the macro
+sits in power-down and returns through a counted wake-up of 24 clocks.
 
 ## Pins
 
@@ -17,8 +16,8 @@ through a counted wake-up of 24 clocks.
 | vdd | supply | 1.14 to 1.32 V |
 | vss | supply | ground |
 | in_p, in_n | analog in | differential input, 0 to 0.4 V each around 0.2 V |
-| clk | logic in | 40 MHz sample clock, high is track, the sample is taken at its fall |
-| en | logic in | high runs the macro, low is power-down and resets the sequencer at once |
+| clk | logic in | 40 MHz sample clock; high is track; the sample is taken when ph1 falls (ph1e in the second mode), a clock-generator delay after clk falls |
+| en | logic in | high runs the macro, low is power-down and resets the sequencer at once. en must be low while vdd comes up: with en high at power-up, the sequencer can hold ready high with the switches off until en is taken low |
 | bottom_plate | logic in | sampling mode, taken at each wake-up: low samples on the hold capacitors' top plates (first mode, the default), high on their bottom plates (second mode); may change only while en is low |
 | out_p, out_n | analog out | held differential output, each loaded by 1 pF |
 | ready | logic out | high once the output is valid after a wake-up |
@@ -33,7 +32,16 @@ Logic levels are 0 and vdd.
 | temperature | -40 to 85 C |
 | sample rate | 40 MS/s |
 | input | 0.8 Vpp differential, 0.2 V common mode, through 100 ohm differential |
-| load | 1 pF on each output |
+| load | 1 pF, fixed, on each output |
+
+Every bench whose figures come from the outputs loads each of them with a fixed
+1 pF cap_cmim. A sampling capacitor that is switched onto the outputs at the
+fall of clk and keeps its previous sample fails the SFDR row at slow and fast
+in the first mode: until ph1 falls it pulls each output towards its previous
+sample while the sampling switch still conducts, so the held charge depends on
+the previous sample. No bench of the project switches the load; the run that
+showed this failure is not kept in the project, and the second mode was not run
+with such a load.
 
 The corners of the results are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V,
 -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
