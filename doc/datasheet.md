@@ -34,14 +34,13 @@ Logic levels are 0 and vdd.
 | input | 0.8 Vpp differential, 0.2 V common mode, through 100 ohm differential |
 | load | 1 pF, fixed, on each output |
 
-Every bench whose figures come from the outputs loads each of them with a fixed
-1 pF cap_cmim. A sampling capacitor that is switched onto the outputs at the
+Every bench that measures at the outputs loads each with a 1 pF cap_cmim that
+is never switched. A sampling capacitor that is switched onto the outputs at the
 fall of clk and keeps its previous sample fails the SFDR row at slow and fast
 in the first mode: until ph1 falls it pulls each output towards its previous
 sample while the sampling switch still conducts, so the held charge depends on
-the previous sample. No bench of the project switches the load; the run that
-showed this failure is not kept in the project, and the second mode was not run
-with such a load.
+the previous sample. The run that showed this is not kept in the project, and
+the second mode was not run with such a load.
 
 The corners of the results are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V,
 -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
