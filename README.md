@@ -42,16 +42,16 @@ with the run that made it.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.21 | 76.13 | 72.52 | met |
-| third harmonic, same record (dBc) | printed | -77.21 | -76.13 | -72.52 | |
-| second harmonic, same record (dBc) | printed | -121.7 | -118.8 | -123.2 | |
+| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.27 | 76.06 | 72.60 | met |
+| third harmonic, same record (dBc) | printed | -77.27 | -76.06 | -72.60 | |
+| second harmonic, same record (dBc) | printed | -111.2 | -104.6 | -119.6 | |
 | output noise at 85 C, estimate (uV rms) | at most 180 | 156.7 | 149.4 | 165.3 | met |
 | hold-mode feedthrough, worst of 6 mismatch samples (dB) | at most -60 | -87.84 | -88.62 | -86.93 | met |
 | hold step from its line (mV) | at most 0.5 | 0.0006 | 0.105 | 0.039 | met |
 | droop over the hold (mV) | printed | 0.015 | 0.036 | 0.091 | |
 | wake-up to 1 mV (ns) | at most 1000 | 580 | 580 | 580 | met |
 | power-down current (uA) | at most 2, fast only | | | 1.18 | met |
-| power (mW) | at most 1.6, typical only | 0.575 | 0.358 | 0.962 | met |
+| power (mW) | at most 1.6, typical only | 0.575 | 0.358 | 0.964 | met |
 | largest device voltage (V) | at most 1.32 | 1.516 | 1.567 | 1.550 | not met, out of reach |
 | reference start (ns) | at most 400 | 177.5 | 248.1 | 132.9 | met |
 | function, 32-sample sine fit (mV) | at most 4 | 0.051 | 0.055 | 0.100 | met |
@@ -106,7 +106,7 @@ switches in place.
 
 The project's own rows for the second mode are in signoff/bursthold.toml. The
 SFDR runs on the analog chain with the mode from a source and the clock
-through bh_clkgen (dynamic_bottom), because a macro record costs about 15
+through bh_clkgen (dynamic_bottom), because a macro record costs about 10
 minutes of one core a corner; the whole macro in the second mode is shown by a
 function record from enable with bottom_plate high. `make macro-bottom`,
 outside CI, runs the same record on the macro extracted whole. Figures from
@@ -114,20 +114,20 @@ the same `signoff run` as above, with the first mode's beside them:
 
 | row | limit | typical | slow | fast | first mode (typical / slow / fast) | status |
 |---|---|---|---|---|---|---|
-| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.41 | 76.45 | 73.28 | 77.21 / 76.13 / 72.52 (macro) | met |
+| SFDR, 128 samples, bin 61 (dBc) | at least 60 | 77.41 | 76.45 | 73.28 | 77.27 / 76.06 / 72.60 (macro) | met |
 | hold step from its line (mV) | at most 0.5 | 0.0019 | 0.107 | 0.035 | 0.0006 / 0.105 / 0.039 | met |
 | differential output's change over the last 4 ns of the hold (uV) | at most 100 | 2.9 | 33.8 | 30.9 | 0.3 / 29.8 / 33.8 | met |
 | each output's own change there, p / n (uV) | printed | 54 / 51 | 584 / 550 | 64 / 64 | 21 / 514 / 42 (p) | |
 | common-mode rise of the held outputs over track (mV) | printed | 3.76 | 5.87 | 4.02 | -2.53 / 0.24 / -3.30 | |
-| least source-drain voltage of the follower's current source (mV) | printed | 379.0 | 260.3 | 557.4 | 383.3 / 264.8 / 561.7 | |
+| least source-drain voltage of the follower's current source (mV) | printed | 379.0 | 260.3 | 557.4 | 383.3 / 264.8 / 561.6 | |
 | output noise at 85 C with the second sample, estimate (uV rms) | at most 180 | 157.1 | 149.8 | 165.9 | 156.7 / 149.4 / 165.3 | met |
 | ph1e falling ahead of ph1 (ps) | 100 to 250 | 177.3 | 247.0 | 125.0 | | met |
 | ph1e rising after ph1 falls (ps) | 300 to 2000 | 555.3 | 757.8 | 394.6 | | met |
 | function, 32-sample sine fit, macro with extracted cells (mV) | at most 4 | 0.051 | 0.056 | 0.093 | 0.051 / 0.055 / 0.100 | met |
 | function, macro extracted whole, `make macro-bottom` (mV) | at most 4 | 0.052 | 0.056 | 0.094 | 0.052 / 0.058 / 0.100 | met |
 
-The second mode's SFDR is above the first mode's at every corner, by 0.2 to
-0.8 dB, because the third harmonic comes mostly from the follower's static
+The second mode's SFDR is above the first mode's at every corner, by 0.1 to
+0.7 dB, because the third harmonic comes mostly from the follower's static
 curve, which both modes share (doc/notes/sfdr-second-mode.md). The common-mode
 step of ph1e's return raises the held outputs by about 6 mV over the first
 mode, which comes out of the current source's headroom: 260.3 mV is left at
@@ -384,10 +384,13 @@ that failed is on the pending list.
 
 The benches run one ngspice thread each, and .ci/run starts every
 configuration at once on the eight cores. Minutes are the wall time of each
-run in a .ci/run on a clean clone of the design as it stands (2454 s in all),
-taken from the times at which each run's files were written. The three
-configurations shared the eight cores, and for the first 15 minutes so did
-three runs of `make macro-bottom`, so a run's wall time is above its CPU time.
+run in a .ci/run on a clean clone (2454 s in all), taken from the times at
+which each run's files were written. The three configurations shared the eight
+cores, and for the first 15 minutes so did three runs of `make macro-bottom`,
+so a run's wall time is above its CPU time. That run came before the dynamic
+deck set its reltol to 1e-3 in place of 1e-4, which halved its runs: at 1e-3
+they took 9.4 to 10.0 minutes each, with six other runs on the machine
+(doc/notes/bench-run-time.md). The table keeps the earlier run's figures.
 
 | configuration | bench | circuit | simulated | runs | minutes a run | minutes in all |
 |---|---|---|---|---|---|---|
@@ -415,7 +418,7 @@ three runs of `make macro-bottom`, so a run's wall time is above its CPU time.
 | macro | drc, lvs, pex, lef, the assembly fault | the macro | | | | under 1 |
 
 The runs add up to about 276 minutes of wall time on shared cores. bursthold's
-spec stage took 28.2 minutes and its faults 11.0 more; the dynamic runs are
+spec stage took 28.2 minutes and its faults 11.0 more; the dynamic runs were
 the longest. The second mode's SFDR runs on the analog chain, which leaves out
 the sequencer's kit cells, so it costs about a tenth of the macro's dynamic
 record; the macro extracted whole in the second mode is `make macro-bottom`,

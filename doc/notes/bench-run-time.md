@@ -75,3 +75,55 @@ at 250 ps, because the rows' figures hold there as well as at 100 ps.
 Runs: `signoff sim signoff/bursthold.toml dynamic --corner CORNER --at step_bound=100p`
 (and 50p), and the 250 ps figures of `signoff run signoff/bursthold.toml`. The
 20 ps runs at typical and fast stopped at signoff's 30-minute limit.
+
+## The dynamic bench passed signoff's limit again
+
+A .ci/run of revision 7a3699f on the CI machine stopped the dynamic run at slow
+after signoff's 30 minutes, so the sfdr row had no figure at slow and CI
+failed. The same revision in a .ci/run on a clean clone here had taken 23.7
+minutes for that run, with the three configurations on the eight cores, and
+`signoff sim signoff/bursthold.toml dynamic --corner slow` alone took 21.0
+minutes, with six other runs on the machine for its last five. So the run was
+over the 20 minutes that a single run may take even with a core to itself.
+
+The time goes into loading the devices. Over the first 1.2 us of the record at
+slow, an iteration of the dynamic deck took 4.7 ms, against 0.75 ms for the
+dynamic_bottom deck, the same record on the analog chain: the sequencer's kit
+cells are evaluated at every iteration, although they are static once ready has
+risen. Neither the step bound (above) nor the saved vectors are left to cut.
+
+Cause: the configuration's reltol of 1e-4 sets both the Newton tolerance and
+the time step's error bound, and at 1e-4 the record needs about twice the
+iterations that it needs at 1e-3 (1.2 us of the dynamic_bottom deck at slow:
+37935 iterations at 1e-4, 27074 at 3e-4, 18662 at 1e-3).
+
+Fix: the dynamic deck sets `.option reltol=1e-3`, which follows the
+configuration's options in the deck that signoff writes, and so replaces its
+1e-4 for this deck alone. The 1e-4 figures are those of the clean-clone
+.ci/run of revision 7a3699f. The 3e-4 and 1e-3 figures come from signoff's
+run folders of that .ci/run, each with the `.option reltol=` line added where
+the deck now has it and run with ngspice alone, six runs at once on the
+machine.
+
+| corner | figure | reltol 1e-4 | 3e-4 | 1e-3 |
+|---|---|---|---|---|
+| typical | sfdr_dbc | 77.21 | 77.31 | 77.27 |
+| slow | sfdr_dbc | 76.13 | 76.21 | 76.06 |
+| fast | sfdr_dbc | 72.52 | 72.45 | 72.60 |
+| typical | power_mw | 0.5748 | 0.5749 | 0.5751 |
+| slow | power_mw | 0.3578 | 0.3577 | 0.3576 |
+| fast | power_mw | 0.9619 | 0.9623 | 0.9635 |
+| typical | hd2_dbc | -121.7 | -111.7 | -111.2 |
+| slow | hd2_dbc | -118.8 | -114.5 | -104.6 |
+| fast | hd2_dbc | -123.2 | -124.1 | -119.6 |
+| slow | wall time (min) | 21.0 in signoff sim, 23.7 in .ci/run | 14.1 | 10.0 |
+
+SFDR moves by at most 0.10 dB and power by at most 0.17 %, within the 0.2 dB
+and 2 % by which a macro deck's step bound and saved vectors may move its
+figures, and below the 0.6 dB by which the slow corner's SFDR moves with the
+step bound. The second harmonic moves by up to 14 dB and stays below -104 dBc;
+without mismatch it is the simulator's, as above. Typical and fast took 9.8
+and 9.4 minutes at 1e-3. The deck keeps 1e-3, which leaves the run at slow a
+third of signoff's limit. `signoff sim signoff/bursthold.toml dynamic --corner
+typical` on the changed deck gave the same figures as the 1e-3 column
+(77.2717 dBc, 0.575138 mW) in 9.1 minutes, alone on the machine.
