@@ -14,9 +14,8 @@ vsource_n source_n 0 sin(0.2 -0.2 19.0625meg 0 0 0)
 * only what is read is saved, and steps are bounded at 250 ps; at slow the SFDR holds to about
 * 0.6 dB against other bounds (doc/notes/bench-run-time.md, --at step_bound=100p)
 .param step_bound=250p
-* reltol 1e-3 in place of the configuration's 1e-4 halves the run, which at slow had passed
-* signoff's 30-minute limit; SFDR moves by at most 0.08 dB and power by at most 0.2 % at every
-* corner (doc/notes/bench-run-time.md)
+* reltol 1e-3 in place of the configuration's 1e-4 halves the run; SFDR moves by at most
+* 0.08 dB and power by at most 0.2 % at every corner (doc/notes/bench-run-time.md)
 .option reltol=1e-3
 .tran {step_bound} 3.96u
 .save v(out_p) v(out_n) v(ready) v(vdd) i(vdd)

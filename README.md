@@ -127,8 +127,10 @@ the same `signoff run` as above, with the first mode's beside them:
 | function, macro extracted whole, `make macro-bottom` (mV) | at most 4 | 0.052 | 0.056 | 0.094 | 0.052 / 0.058 / 0.100 | met |
 
 The second mode's SFDR is above the first mode's at every corner, by 0.1 to
-0.7 dB, because the third harmonic comes mostly from the follower's static
-curve, which both modes share (doc/notes/sfdr-second-mode.md). The common-mode
+0.7 dB (the first mode's record runs at reltol 1e-3, the second's at 1e-4;
+with both at 1e-4 the gain was 0.2 to 0.8 dB), because the third harmonic
+comes mostly from the follower's static curve, which both modes share
+(doc/notes/sfdr-second-mode.md). The common-mode
 step of ph1e's return raises the held outputs by about 6 mV over the first
 mode, which comes out of the current source's headroom: 260.3 mV is left at
 slow, against 264.8 mV in the first mode. Each output is still moving by about
@@ -384,43 +386,41 @@ that failed is on the pending list.
 
 The benches run one ngspice thread each, and .ci/run starts every
 configuration at once on the eight cores. Minutes are the wall time of each
-run in a .ci/run on a clean clone (2454 s in all), taken from the times at
-which each run's files were written. The three configurations shared the eight
-cores, and for the first 15 minutes so did three runs of `make macro-bottom`,
-so a run's wall time is above its CPU time. That run came before the dynamic
-deck set its reltol to 1e-3 in place of 1e-4, which halved its runs: at 1e-3
-they took 9.4 to 10.0 minutes each, with six other runs on the machine
-(doc/notes/bench-run-time.md). The table keeps the earlier run's figures.
+run in a .ci/run on a clean clone of the design as it stands (3082 s in all,
+nothing else on the machine), taken from the times at which each run's files
+were written. The three configurations shared the eight cores, so a run's wall
+time is above its CPU time.
 
 | configuration | bench | circuit | simulated | runs | minutes a run | minutes in all |
 |---|---|---|---|---|---|---|
-| bursthold | dynamic | macro | 3.96 us | 3 | 17.9 to 19.8 | 57.1 |
-| bursthold | function | macro | 1.56 us | 3 | 5.3 to 6.2 | 17.0 |
-| bursthold | function_bottom | macro, second mode | 1.56 us | 3 | 5.0 to 5.8 | 16.4 |
-| bursthold | wakeup | macro | 1.51 us | 3 | 5.0 to 5.9 | 16.6 |
-| bursthold | stress | macro, both modes | 2.5 us | 3 | 8.7 to 9.4 | 27.1 |
-| bursthold | pdown | macro | 0.5 us | 1 | 0.5 | 0.5 |
-| bursthold | feedthrough | chain | 1.295 us | 18 | 1.5 to 2.9 | 39.3 |
-| bursthold | hold_step | chain | 1.85 us | 3 | 3.1 to 3.5 | 10.2 |
-| bursthold | hold_step_bottom | chain, second mode | 1.85 us | 3 | 2.3 | 7.0 |
-| bursthold | dynamic_bottom | chain, second mode | 3.68 us | 3 | 1.9 to 2.2 | 6.4 |
-| bursthold | noise, noise_bottom | chain | operating points and .noise | 6 | 0.2 at most | 0.9 |
-| bursthold | clkgen_edges | drawn clock generator and core | 0.26 us | 3 | 0.6 to 0.7 | 2.1 |
-| bursthold | startup | bh_bias into bh_follower | 1 us | 3 | seconds | 0.1 |
-| bursthold | model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 3 | 5.6 to 6.0 | 17.5 |
-| bursthold | seq_sim | RTL in Icarus and Verilator | | 1 | 0.4 | 0.4 |
+| bursthold | dynamic | macro | 3.96 us | 3 | 15.3 to 15.6 | 46.5 |
+| bursthold | function | macro | 1.56 us | 3 | 6.7 to 7.5 | 21.1 |
+| bursthold | function_bottom | macro, second mode | 1.56 us | 3 | 6.8 to 7.7 | 22.0 |
+| bursthold | wakeup | macro | 1.51 us | 3 | 6.5 to 7.6 | 21.5 |
+| bursthold | stress | macro, both modes | 2.5 us | 3 | 11.9 to 12.1 | 36.0 |
+| bursthold | pdown | macro | 0.5 us | 1 | 0.7 | 0.7 |
+| bursthold | feedthrough | chain | 1.295 us | 18 | 2.3 to 3.9 | 54.6 |
+| bursthold | hold_step | chain | 1.85 us | 3 | 3.9 to 5.3 | 14.1 |
+| bursthold | hold_step_bottom | chain, second mode | 1.85 us | 3 | 3.5 to 3.6 | 10.6 |
+| bursthold | dynamic_bottom | chain, second mode | 3.68 us | 3 | 2.9 to 3.2 | 9.0 |
+| bursthold | noise, noise_bottom | chain | operating points and .noise | 6 | 0.3 at most | 1.2 |
+| bursthold | clkgen_edges | drawn clock generator and core | 0.26 us | 3 | 1.0 to 1.1 | 3.1 |
+| bursthold | startup | bh_bias into bh_follower | 1 us | 3 | seconds | 0.2 |
+| bursthold | model | chain, six block decks, then the model | 0.575 to 3.7 us a deck | 3 | 6.8 to 7.6 | 21.8 |
+| bursthold | seq_sim | RTL in Icarus and Verilator | | 1 | 0.3 | 0.3 |
 | bursthold | seq_flow | the sequencer through OpenROAD | | 1 | 1.4 | 1.4 |
-| bursthold | faults | feedthrough (18 runs), model (3), clkgen_edges (3) and seq_sim again on faulted copies | | | | 11.0 of wall time |
-| core | core_dynamic | extracted core, followers and bias | 3.4 us | 3 | 5.7 to 6.1 | 17.7 |
-| core | follower_step, startup, clkgen_edges | drawn cells | up to 1 us | 9 | under 2 | 7.1 |
+| bursthold | faults | feedthrough (18 runs), model (3), clkgen_edges (3) and seq_sim again on faulted copies | | | | 15.5 of wall time |
+| core | core_dynamic | extracted core, followers and bias | 3.4 us | 3 | 7.5 to 8.3 | 23.7 |
+| core | follower_step, startup, clkgen_edges | drawn cells | up to 1 us | 9 | 0.1 to 2.4 | 8.9 |
 | core | drc, lvs, pex, the layout fault | four cells | | | | under 1 |
-| macro | function | the macro extracted whole | 1.56 us | 3 | 10.1 to 10.8 | 31.6 |
+| macro | function | the macro extracted whole | 1.56 us | 3 | 13.4 to 14.9 | 42.3 |
 | macro | drc, lvs, pex, lef, the assembly fault | the macro | | | | under 1 |
 
-The runs add up to about 276 minutes of wall time on shared cores. bursthold's
-spec stage took 28.2 minutes and its faults 11.0 more; the dynamic runs were
+The runs add up to about 339 minutes of wall time on shared cores. bursthold's
+spec stage took 33.9 minutes and its faults 15.5 more; the dynamic runs, at
+reltol 1e-3 (doc/notes/bench-run-time.md), and the macro's function runs are
 the longest. The second mode's SFDR runs on the analog chain, which leaves out
-the sequencer's kit cells, so it costs about a tenth of the macro's dynamic
+the sequencer's kit cells, so it costs about a fifth of the macro's dynamic
 record; the macro extracted whole in the second mode is `make macro-bottom`,
 outside CI, at about 10 minutes of one core a corner. The macro decks save
 only the vectors that they read, and bound their time step no tighter than

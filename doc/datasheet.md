@@ -85,7 +85,8 @@ mode's SFDR on the macro, the second mode's on the analog chain):
 
 The third harmonic sets the SFDR in both modes. It comes mostly from the
 follower's static transfer curve, which both modes share, so the second mode
-gains 0.1 to 0.7 dB.
+gains 0.1 to 0.7 dB. The first mode's record runs at reltol 1e-3 and the
+second's at 1e-4; with both at 1e-4 the gain was 0.2 to 0.8 dB.
 
 ## Wake-up
 
